@@ -1,0 +1,12 @@
+.control
+save vdda#branch vddd#branch
+tran 0.1n 3u
+meas tran analog_a avg i(vdda) from=2u to=3u
+meas tran digital_a avg i(vddd) from=2u to=3u
+let analog_ua = -1e6*analog_a
+let digital_ua = -1e6*digital_a
+let current = analog_ua + digital_ua
+echo "analog_ua = $&analog_ua"
+echo "digital_ua = $&digital_ua"
+echo "current_ua = $&current"
+.endc

@@ -1,0 +1,13 @@
+.subckt gain_stage vdda vss inp inn outp outn vbn
+
+* INPUT PAIR
+XM1 outn inp tail vss sg13_lv_nmos w=4u l=0.3u ng=2  ; near weak inversion at 6 uA for gm, small gate load on the coupling pair
+XM2 outp inn tail vss sg13_lv_nmos w=4u l=0.3u ng=2  ; near weak inversion at 6 uA for gm, small gate load on the coupling pair
+
+* LOADS
+XR1 vdda outn vss rppd w=0.5u l=95u  ; about 48 kohm, gain near 5 with outputs above 0.78 V at slow
+XR2 vdda outp vss rppd w=0.5u l=95u  ; about 48 kohm, gain near 5 with outputs above 0.78 V at slow
+
+* TAIL
+XM3 tail vbn vss vss sg13_lv_nmos w=1u l=1u m=12  ; 12 uA from 12 vbn units
+.ends

@@ -1,0 +1,69 @@
+* Behavioural stand-in for the discriminator with known figures, used only to test the benches'
+* measurement code. It stores the input at calibrate on an ideal hold, so it autozeroes exactly.
+.subckt sinzero vdda vddd vss inp inn ibias phi_cal phi_amp phi_latch code0 code1 code2 code3 code4 code5 range cal pd hit
+
+* AUTOZERO
+Bdiff diff vss V = v(inp) - v(inn)
+Shold diff held phi_cal vss hold_switch
+Chold held vss 1p
+Rleak held vss 1e12
+.model hold_switch sw vt=0.5 vh=0.05 ron=10 roff=1e18
+Bsignal signal vss V = v(diff) - v(held)
+
+* THRESHOLD
+Bcode code vss V = w0*(v(code0) > 0.5*v(vddd) ? 1 : 0) + w1*(v(code1) > 0.5*v(vddd) ? 1 : 0)
++ + w2*(v(code2) > 0.5*v(vddd) ? 1 : 0) + w3*(v(code3) > 0.5*v(vddd) ? 1 : 0)
++ + w4*(v(code4) > 0.5*v(vddd) ? 1 : 0) + w5*(v(code5) > 0.5*v(vddd) ? 1 : 0)
+Bthreshold threshold vss V = (v(code) - 16 - cal_step*(v(cal) > 0.5*v(vddd) ? 1 : 0))
++ * lsb * (v(range) > 0.5*v(vddd) ? range_ratio : 1) + residual + pixel_leak*v(held)
+
+* OUTPUTS
+Bhit hit vss V = v(vddd) * (polarity*(v(signal) - v(threshold)) > 0 ? 1 : 0)
+Blatp latp_source vss V = 0.45 + 0.5*chain_gain*(v(signal) - v(threshold) - analog_shift)
+Blatn latn_source vss V = 0.45 - 0.5*chain_gain*(v(signal) - v(threshold) - analog_shift)
+Rlatp latp_source latp 1k
+Rlatn latn_source latn 1k
+Clatp latp vss 1p
+Clatn latn vss 1p
+Ba1p a1p vss V = 0.6 + 0.5*3.2*(v(amplified) - v(threshold))
+Ba1n a1n vss V = 0.6 - 0.5*3.2*(v(amplified) - v(threshold))
+
+* COUPLING PAIRS
+* Pair k holds d_k, which decays from 10 mV with time constant tau_k once calibrate starts at
+* 100 ns, on top of G_k times the signal while phi_amp is high.
+Bd1 d1 vss V = 10m*(time < 100n ? 1 : exp(-(time - 100n)/tau1))
+Bd2 d2 vss V = 10m*(time < 100n ? 1 : exp(-(time - 100n)/tau2))
+Bd3 d3 vss V = 10m*(time < 100n ? 1 : exp(-(time - 100n)/tau3))
+Bd4 d4 vss V = 10m*(time < 100n ? 1 : exp(-(time - 100n)/tau4))
+Bamplified amplified vss V = v(signal)*(v(phi_amp) > 0.5*v(vddd) ? 1 : 0)
+Xcore vss amplified d1 d2 d3 d4 corep coren standin_core
+
+* SUPPLY LOADS
+Ranalog vdda vss 12k
+Rreference vdda ibias 100k
+Rdigital vddd vss 240k
+.ends sinzero
+
+.subckt standin_core vss signal d1 d2 d3 d4 corep coren
+Bx2p x2p vss V = 0.6 - 0.5*v(d1)
+Bx2n x2n vss V = 0.6 + 0.5*v(d1)
+Ba2p a2p vss V = 0.6 + 0.5*(gain2*v(signal) + v(d2))
+Ba2n a2n vss V = 0.6 - 0.5*(gain2*v(signal) + v(d2))
+Bx3p x3p_source vss V = 0.6
+Rx3p x3p_source x3p 10k
+Cx3p x3p vss 20f
+Bx3n x3n vss V = 0.6
+Ba3p a3p vss V = 0.6 + 0.5*(gain3*v(signal) + v(d3))
+Ba3n a3n vss V = 0.6 - 0.5*(gain3*v(signal) + v(d3))
+Bx4p x4p vss V = 0.6
+Bx4n x4n vss V = 0.6
+Ba4p a4p vss V = 0.6 + 0.5*(gain4*v(signal) + v(d4))
+Ba4n a4n vss V = 0.6 - 0.5*(gain4*v(signal) + v(d4))
+Bcorep corep vss V = 0.9
+Bcoren coren vss V = 0.9
+.ends standin_core
+
+.param tau1=5n tau2=5n tau3=5n tau4=5n gain2=14 gain3=60 gain4=300
+.param w0=1 w1=2 w2=4 w3=8 w4=16 w5=32
+.param lsb=0.125m range_ratio=4 cal_step=0.5 residual=0 pixel_leak=0
+.param polarity=1 chain_gain=120 analog_shift=0

@@ -1,0 +1,14 @@
+Threshold search on a stand-in with a known offset and pixel-offset leak
+* expect found_code 13 0
+* expect mid_code 29 0
+* expect-count fine_mid_mv 3
+* expect-nth fine_mid_mv 1 1.835 0.006
+* expect-nth fine_mid_mv 2 2.035 0.006
+* expect-nth fine_mid_mv 3 2.235 0.006
+.include standin.spice
+.include ../../benches/fixture.inc
+.param tcyc=100n tper=100n tcal=45n tamp=48n tlat=88n tend=98n vcmi=0.7
+.param code=0 rng=0 calbit=1 pixoff=0 sig1=0 sig2=0 per1=1 per2=1
+.param residual=0.41m pixel_leak=0.01
+.include ../../benches/threshold_search.inc
+.end

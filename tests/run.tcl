@@ -1,0 +1,170 @@
+#!/usr/bin/env tclsh
+# Runs every deck in tests/cases against its expectations and prints 'N passed, N failed'.
+# A deck states them in comment lines:
+#   * expect NAME VALUE TOLERANCE    the last printed 'NAME = number' lies within TOLERANCE
+#   * expect-nth NAME N VALUE TOL    the Nth printed NAME lies within TOL of VALUE
+#   * expect-count NAME COUNT        NAME is printed exactly COUNT times
+#   * expect-error TEXT              ngspice printed a line holding 'error' and TEXT
+#   * expect-absent NAME             NAME is never printed
+# A case listed in tests/known_misses is still run and reported, but does not fail the suite.
+
+set here [file dirname [file normalize [info script]]]
+set cases [file join $here cases]
+set build [file join [file dirname $here] build tests]
+file mkdir $build
+
+if {![info exists ::env(PDK_ROOT)] || ![file isdirectory [file join $::env(PDK_ROOT) ihp-sg13g2]]} {
+    puts "error: PDK_ROOT does not hold ihp-sg13g2"
+    exit 1
+}
+set kit [file join $::env(PDK_ROOT) ihp-sg13g2]
+set models [file join $kit libs.tech ngspice models]
+
+# SPICE START-UP FILE
+set init [open [file join $build .spiceinit] w]
+puts $init "set num_threads=1"
+puts $init "set ng_nomodcheck"
+puts $init "set numdgt=10"
+foreach osdi [lsort [glob [file join $kit libs.tech ngspice osdi *.osdi]]] {
+    puts $init "osdi $osdi"
+}
+puts $init "setcs sourcepath = ( \$sourcepath $cases )"
+close $init
+
+proc read_file {path} {
+    set stream [open $path]
+    set text [read $stream]
+    close $stream
+    return $text
+}
+
+# The deck with the project's own .include files written in, as signoff runs a bench. ngspice
+# drops $& substitutions in an alter line of an included .control block, so includes are inlined.
+proc inlined {path} {
+    set lines {}
+    foreach line [split [read_file $path] \n] {
+        if {[regexp -nocase {^\s*\.include\s+['"]?([^'"\s]+)} $line -> name]} {
+            set other [file normalize [file join [file dirname $path] $name]]
+            if {![file exists $other]} {error "$path includes $name, which does not exist"}
+            lappend lines {*}[inlined $other]
+        } else {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
+proc known_misses {here} {
+    set path [file join $here known_misses]
+    if {![file exists $path]} {return {}}
+    set names {}
+    foreach line [split [read_file $path] \n] {
+        if {[regexp {^\s*([\w.-]+)} $line -> name]} {lappend names $name}
+    }
+    return $names
+}
+
+# Every 'name = number' line of a log, as a dict of lists.
+proc printed {log} {
+    set values [dict create]
+    foreach line [split $log \n] {
+        if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)} $line -> name value] && [string is double -strict $value]} {
+            dict lappend values [string tolower $name] $value
+        }
+    }
+    return $values
+}
+
+# A list of failures of one case, empty when it passes.
+proc judge {deck log} {
+    set failures {}
+    set values [printed $log]
+    set expectations 0
+    foreach line [split [read_file $deck] \n] {
+        if {[regexp {^\*\s+expect\s+(\S+)\s+(\S+)\s+(\S+)} $line -> name wanted tolerance]} {
+            incr expectations
+            set name [string tolower $name]
+            if {![dict exists $values $name]} {
+                lappend failures "$name was not printed"
+            } elseif {abs([lindex [dict get $values $name] end] - $wanted) > $tolerance} {
+                lappend failures "$name is [lindex [dict get $values $name] end], not $wanted +- $tolerance"
+            }
+        } elseif {[regexp {^\*\s+expect-nth\s+(\S+)\s+(\d+)\s+(\S+)\s+(\S+)} $line -> name nth wanted tolerance]} {
+            incr expectations
+            set name [string tolower $name]
+            set found [expr {[dict exists $values $name] ? [dict get $values $name] : {}}]
+            if {[llength $found] < $nth} {
+                lappend failures "$name was printed [llength $found] times, fewer than $nth"
+            } elseif {abs([lindex $found [expr {$nth - 1}]] - $wanted) > $tolerance} {
+                lappend failures "$name number $nth is [lindex $found [expr {$nth - 1}]], not $wanted +- $tolerance"
+            }
+        } elseif {[regexp {^\*\s+expect-count\s+(\S+)\s+(\d+)} $line -> name count]} {
+            incr expectations
+            set name [string tolower $name]
+            set found [expr {[dict exists $values $name] ? [llength [dict get $values $name]] : 0}]
+            if {$found != $count} {lappend failures "$name was printed $found times, not $count"}
+        } elseif {[regexp {^\*\s+expect-error\s+(.+)$} $line -> text]} {
+            incr expectations
+            set text [string trim $text]
+            set said 0
+            foreach logged [split $log \n] {
+                if {[string match -nocase *error* $logged] && [string first $text $logged] >= 0} {set said 1}
+            }
+            if {!$said} {lappend failures "no error saying '$text'"}
+        } elseif {[regexp {^\*\s+expect-absent\s+(\S+)} $line -> name]} {
+            incr expectations
+            if {[dict exists $values [string tolower $name]]} {lappend failures "$name was printed"}
+        }
+    }
+    if {$expectations == 0} {lappend failures "the deck states no expectation"}
+    return $failures
+}
+
+set misses [known_misses $here]
+set passed 0
+set failed 0
+set listed 0
+foreach deck [lsort [glob -nocomplain [file join $cases *.sp]]] {
+    set name [file rootname [file tail $deck]]
+
+    # Kit models and the typical corner go in after the title line.
+    if {[catch {inlined $deck} lines]} {
+        puts "FAIL $name: $lines"
+        incr failed
+        continue
+    }
+    set body [list [lindex $lines 0] \
+        ".lib [file join $models cornerMOSlv.lib] mos_tt" \
+        ".include [file join $kit libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]" \
+        ".param vdd=1.2" ".temp 27" {*}[lrange $lines 1 end]]
+    set run [file join $build $name.sp]
+    set stream [open $run w]
+    puts $stream [join $body \n]
+    close $stream
+
+    set log ""
+    catch {exec env SPICE_USERINIT_DIR=$build ngspice -b $run 2>@1} log
+    set stream [open [file join $build $name.log] w]
+    puts $stream $log
+    close $stream
+
+    set failures [judge $deck $log]
+    if {[llength $failures] == 0} {
+        puts "pass $name"
+        incr passed
+    } elseif {$name in $misses} {
+        puts "miss $name (listed): [join $failures {; }]"
+        incr listed
+    } else {
+        puts "FAIL $name: [join $failures {; }] (log: build/tests/$name.log)"
+        incr failed
+    }
+}
+
+if {$passed + $failed + $listed == 0} {
+    puts "error: no test case found in $cases"
+    exit 1
+}
+if {$listed} {puts "$listed listed misses"}
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
