@@ -1,20 +1,20 @@
 .control
 * AMPLIFY STATE
 * Phase clocks are held at their amplify levels, so the clocks block steers the DAC by code.
+* The differential input rides on the signal sources, because $& writes six digits and that
+* would be a 1 uV step on the 0.7 V common mode.
 let supply = @vdda[dc]
 alter @vcal_src[pulse] = [ 0 0 45n 1n 1n 53n 100n ]
 alter @vamp_src[pulse] = [ $&supply $&supply 48n 1n 1n 39n 100n ]
-let base_p = @vpix_p[dc]
-let base_n = @vpix_n[dc]
 
 * Vectors made after an analysis vanish with the next one, so every vector that outlives an
 * analysis is made here first.
 let slope = 0
-let probe = vector(3)
-let imbalance = vector(3)
+let probe = vector(2)
+let imbalance = vector(2)
 
 * TRIP POINT OF EVERY CODE
-* Trip point of A1's outputs by two secant steps from the ideal value.
+* A1's outputs balance where the secant through two points a quarter LSB apart crosses zero.
 let trips = vector(129)
 let nominal = vector(2)
 let nominal[0] = 0.125m
@@ -41,24 +41,20 @@ while index < 129
   end
 
   let lsb = nominal[range_bit]
-  let guess = (code - 16)*lsb
-  let probe[0] = guess
-  let probe[1] = guess + lsb/4
+  let probe[0] = (code - 16)*lsb
+  let probe[1] = probe[0] + lsb/4
   let step = 0
-  while step < 3
-    let side_p = base_p + probe[step]/2
-    let side_n = base_n - probe[step]/2
-    alter vpix_p dc = $&side_p
-    alter vpix_n dc = $&side_n
+  while step < 2
+    let half = probe[step]/2
+    let minus = -half
+    alter @vsig1_p[pulse] = [ $&half $&half 48n 1n 1n 50n 1 ]
+    alter @vsig1_n[pulse] = [ $&minus $&minus 48n 1n 1n 50n 1 ]
     op
     let imbalance[step] = v(xdut.a1p) - v(xdut.a1n)
-    if step eq 1
-      let slope = (imbalance[1] - imbalance[0])/(probe[1] - probe[0])
-      let probe[2] = probe[0] - imbalance[0]/slope
-    end
     let step = step + 1
   end
-  let trips[index] = probe[2] - imbalance[2]/slope
+  let slope = (imbalance[1] - imbalance[0])/(probe[1] - probe[0])
+  let trips[index] = probe[0] - imbalance[0]/slope
   let index = index + 1
 end
 

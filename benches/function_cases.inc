@@ -28,7 +28,7 @@ while k < length(codes)
   alterparam rng = $&r
   alterparam sig1 = $&s
   reset
-  tran 0.1n 99.5n
+  tran 1n 99.5n
   meas tran hit_level find v(hit) at=99n
   meas tran supply_level find v(vddd) at=99n
   let decided = hit_level gt supply_level/2

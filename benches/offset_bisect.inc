@@ -27,7 +27,7 @@ while n < 2
   let minus = -half
   alter @vsig1_p[pulse] = [ 0 $&half 48n 1n 1n 50n 1 ]
   alter @vsig1_n[pulse] = [ 0 $&minus 48n 1n 1n 50n 1 ]
-  tran 0.1n 99.5n
+  tran 1n 99.5n
   meas tran hit_level find v(hit) at=99n
   meas tran supply_level find v(vddd) at=99n
   meas tran latch_p find v(xdut.latp) at=87.9n
@@ -49,7 +49,7 @@ if bracketed
     let minus = -half
     alter @vsig1_p[pulse] = [ 0 $&half 48n 1n 1n 50n 1 ]
     alter @vsig1_n[pulse] = [ 0 $&minus 48n 1n 1n 50n 1 ]
-    tran 0.1n 99.5n
+    tran 1n 99.5n
     meas tran hit_level find v(hit) at=99n
     meas tran supply_level find v(vddd) at=99n
     if hit_level gt supply_level/2
@@ -70,7 +70,7 @@ let half = -1m
 let minus = 1m
 alter @vsig1_p[pulse] = [ 0 $&half 48n 1n 1n 50n 1 ]
 alter @vsig1_n[pulse] = [ 0 $&minus 48n 1n 1n 50n 1 ]
-tran 0.1n 99.5n
+tran 1n 99.5n
 meas tran latch_p find v(xdut.latp) at=87.9n
 meas tran latch_n find v(xdut.latn) at=87.9n
 let repeat = 1e6*abs(latch_p - latch_n - first_level)/abs(gain)

@@ -23,7 +23,7 @@ while k < length(first)
   alterparam sig1 = $&s1
   alterparam sig2 = $&s2
   reset
-  tran 0.1n $&stop
+  tran 1n $&stop
   meas tran overload_level find v(hit) at=$&first_read
   meas tran hit_level find v(hit) at=$&second_read
   meas tran supply_level find v(vddd) at=$&second_read

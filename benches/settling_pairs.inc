@@ -9,7 +9,7 @@ let worst_pair = 0
 let error_pct = vector(4)
 let stored = vector(12)
 
-tran 0.1n 500n
+tran 1n 500n
 let pair1 = v(xdut.a1p) - v(xdut.xcore.x2p) - v(xdut.a1n) + v(xdut.xcore.x2n)
 let pair2 = v(xdut.xcore.a2p) - v(xdut.xcore.x3p) - v(xdut.xcore.a2n) + v(xdut.xcore.x3n)
 let pair3 = v(xdut.xcore.a3p) - v(xdut.xcore.x4p) - v(xdut.xcore.a3n) + v(xdut.xcore.x4n)

@@ -1,6 +1,6 @@
 .control
 save vdda#branch vddd#branch
-tran 0.1n 3u
+tran 1n 3u
 meas tran analog_a avg i(vdda) from=2u to=3u
 meas tran digital_a avg i(vddd) from=2u to=3u
 let analog_ua = -1e6*analog_a

@@ -21,7 +21,7 @@ while bit ge 1
   let trial = found + bit
   alterparam code = $&trial
   reset
-  tran 0.1n 99.5n
+  tran 1n 99.5n
   meas tran hit_level find v(hit) at=99n
   meas tran supply_level find v(vddd) at=99n
   if hit_level gt supply_level/2
@@ -53,7 +53,7 @@ while k < length(offsets)
     let minus = -half
     alter @vsig1_p[pulse] = [ 0 $&half 48n 1n 1n 50n 1 ]
     alter @vsig1_n[pulse] = [ 0 $&minus 48n 1n 1n 50n 1 ]
-    tran 0.1n 99.5n
+    tran 1n 99.5n
     meas tran hit_level find v(hit) at=99n
     meas tran supply_level find v(vddd) at=99n
     if hit_level gt supply_level/2

@@ -1,22 +1,23 @@
 .subckt clocks vddd vss phi_cal phi_amp phi_latch pd cal range code0 code1 code2 code3 code4 code5 s sb e eb sel0 sel0b sel1 sel1b sel2 sel2b sel3 sel3b sel4 sel4b sel5 sel5b selcal selcalb rng rngb strobe strobeb ffclk ffrstb
 
 * RESET SWITCH DRIVES
-* The complements come from one stage fewer through a lightly loaded inverter,
-* so s and sb, and e and eb, cross near mid-rail.
+* Each complement is taken one stage earlier from a weaker cell, so s and sb,
+* and e and eb, cross near mid-rail.
 xcaln cal_n phi_cal vddd vss sg13g2_inv_2    ; sets the s to sb skew
 xs s cal_n vddd vss sg13g2_inv_4             ; four TG gates and wiring, tens of fF
 xsb sb phi_cal vddd vss sg13g2_inv_2         ; one stage fewer, weaker to match s
 
 * EQUALIZER DELAY
 * Long-channel delay cells move by about 1.5 between slow and fast, against
-* 2.3 for plain buffers, so three of them and a short one keep the e fall 1 to 2 ns after s.
+* 2.3 for plain buffers, so three of them and a short one keep the e fall
+* 1 to 2 ns after s.
 xeqd1 eq_d1 phi_cal vddd vss sg13g2_dlygate4sd3_1  ; 0.30 to 0.46 ns each
 xeqd2 eq_d2 eq_d1 vddd vss sg13g2_dlygate4sd3_1
 xeqd3 eq_d3 eq_d2 vddd vss sg13g2_dlygate4sd3_1
 xeqd4 eq_d4 eq_d3 vddd vss sg13g2_dlygate4sd1_1    ; trims the fast corner above 1 ns
 xeqn eq_n phi_cal eq_d4 vddd vss sg13g2_nor2_1     ; e rises with phi_cal, falls with the delayed copy
 xe e eq_n vddd vss sg13g2_inv_4                    ; equalizer TG gates
-xeb eb phi_cal eq_d4 vddd vss sg13g2_nor2_1        ; one stage fewer than e, weaker to match it
+xeb eb phi_cal eq_d4 vddd vss sg13g2_nor2_2        ; one stage fewer than e, slow series pull-up
 
 * DAC SPLIT
 xsplit split phi_amp phi_latch vddd vss sg13g2_or2_1   ; drives seven gates
@@ -46,7 +47,7 @@ xstrobe strobe strobeb vddd vss sg13g2_inv_2
 
 * FLIP-FLOP CLOCK
 * Ten long-channel delay cells and a short one give about 3.1 ns at fast and
-* 4.7 ns at slow.
+* 4.6 ns at slow.
 xffd1 ff_d1 phi_latch vddd vss sg13g2_dlygate4sd3_1  ; 0.29 to 0.43 ns rising each
 xffd2 ff_d2 ff_d1 vddd vss sg13g2_dlygate4sd3_1
 xffd3 ff_d3 ff_d2 vddd vss sg13g2_dlygate4sd3_1

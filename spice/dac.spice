@@ -2,7 +2,7 @@
 
 * REFERENCE DIODE
 XM1 idac idac vdda vdda sg13_lv_pmos w=0.5u l=5u m=16  ; 16 units, coarse range
-XM2 fine idac vdda vdda sg13_lv_pmos w=0.5u l=5u m=50  ; 50 more units in fine range, two of them for the lower diode drop
+XM2 fine idac vdda vdda sg13_lv_pmos w=0.5u l=5u m=53  ; 53 more units in fine range, five of them for the lower diode drop
 XM3 idac rng fine vdda sg13_lv_pmos w=0.5u l=0.5u  ; switch
 XM4 idac rngb fine vss sg13_lv_nmos w=0.5u l=0.5u  ; switch
 

@@ -13,13 +13,10 @@ XM7 n sb n vss sg13_lv_nmos w=0.5u l=0.3u  ; half of XM3
 XM8 n s n vdda sg13_lv_pmos w=0.5u l=0.3u  ; half of XM4
 
 * EQUALIZER
+* No dummies here. The equalizer's charge splits equally between two matched nodes, while
+* separate dummies on p and n would add a charge mismatch that nothing equalizes.
 * L of 0.3 um is the best conductance per gate area at 1.08 V and -20 C. Shorter NMOS switches stop conducting at mid-rail.
 XM9 p e n vss sg13_lv_nmos w=3u l=0.3u  ; about 7 kohm as a TG at 0.6 V at slow, small beside the first stage's output resistance
 XM10 p eb n vdda sg13_lv_pmos w=3u l=0.3u  ; about 7 kohm as a TG at 0.6 V at slow, small beside the first stage's output resistance
 
-* EQUALIZER DUMMIES
-XM11 p eb p vss sg13_lv_nmos w=1.5u l=0.3u  ; half of XM9
-XM12 p e p vdda sg13_lv_pmos w=1.5u l=0.3u  ; half of XM10
-XM13 n eb n vss sg13_lv_nmos w=1.5u l=0.3u  ; half of XM9
-XM14 n e n vdda sg13_lv_pmos w=1.5u l=0.3u  ; half of XM10
 .ends
