@@ -23,6 +23,8 @@ let pair = 1
 let supply = @vdda[dc]
 
 * AMPLIFY PHASE
+* An operating point can fail from the state that another analysis leaves, so the circuit is
+* read again before each one.
 alter @vcal_src[pulse] = [ 0 0 45n 1n 1n 53n 1 ]
 alter @vamp_src[pulse] = [ $&supply $&supply 48n 1n 1n 39n 1 ]
 ac lin 1 1meg 1meg
@@ -31,15 +33,18 @@ let gain[0] = mag(v(xdut.a1p) - v(xdut.a1n))
 let gain[1] = mag(v(xdut.xcore.a2p) - v(xdut.xcore.a2n))
 let gain[2] = mag(v(xdut.xcore.a3p) - v(xdut.xcore.a3n))
 let gain[3] = mag(v(xdut.xcore.a4p) - v(xdut.xcore.a4n))
+reset
+alter @vcal_src[pulse] = [ 0 0 45n 1n 1n 53n 1 ]
+alter @vamp_src[pulse] = [ $&supply $&supply 48n 1n 1n 39n 1 ]
 noise v(xdut.latp, xdut.latn) vpix_p dec 50 1meg 10g
 let amplify_uv = 1e6*onoise_total/gain_latch
 
 * SAMPLED IN CALIBRATE
+* After reset the phase clocks are back at their levels at time zero, which is calibrate.
 * The noise across a pair while its reset switches are closed is what they freeze on it: the
 * stage's own noise over its calibrate bandwidth plus the switches' kT/C.
-alter @vcal_src[pulse] = [ $&supply $&supply 45n 1n 1n 53n 1 ]
-alter @vamp_src[pulse] = [ 0 0 48n 1n 1n 39n 1 ]
 while pair le 4
+  reset
   noise v(pprobe$&pair, nprobe$&pair) vpix_p dec 50 1meg 10g
   let stored[pair - 1] = 1e6*onoise_total/gain[pair - 1]
   let pair = pair + 1

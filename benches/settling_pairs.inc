@@ -27,8 +27,10 @@ while pair le 4
 end
 
 * GAIN TO EACH STAGE OUTPUT
-* Small-signal gain in the amplify state, where the coupling pairs float, at 1 MHz.
+* Small-signal gain in the amplify state, where the coupling pairs float, at 1 MHz. The
+* operating point fails from the state that a transient leaves, so the circuit is read again.
 let supply = @vdda[dc]
+reset
 alter @vcal_src[pulse] = [ 0 0 45n 1n 1n 53n 1 ]
 alter @vamp_src[pulse] = [ $&supply $&supply 48n 1n 1n 39n 1 ]
 alter @vsig1_p[pulse] = [ 0 0 48n 1n 1n 50n 1 ]

@@ -1,73 +1,122 @@
 .control
 save hit vddd
 
-* Vectors made after an analysis vanish with the next one, so every vector that outlives an
-* analysis is made here first.
+* Every decision is one more 100 ns cycle of a single transient, paused after the cycle. Code,
+* cal and the pixel's reset level change at cycle boundaries, as the calibration logic and the
+* column would change them. Vectors made after an analysis vanish with the next one, so every
+* vector that outlives an analysis is made here first.
+let cycle = 100n
+let supply = @vdda[dc]
+let reset_p = @vpix_p[dc]
+let reset_n = @vpix_n[dc]
+let found = 0
+let bit = 32
+let trial = 0
 let mid = 0
+let level = 0
+let index = 0
 let k = 0
+let start = 0
+let stop_at = 0
+let t_signal = 0
+let t_read = 0
+let decided = 0
+let half = 0
+let minus = 0
 let offset = 0
+let side_p = 0
+let side_n = 0
 let low = 0
 let high = 0
 let trip = 0
 let edge = 0
+let steps = 0
 compose offsets values -20m 0 20m
+let searches = 6
+let bisections = 9
+let cycles = searches + length(offsets)*bisections
 
-* SEARCH
-* With cal high and the pixel at reset, keep each bit that still gives a hit. One decision a
-* step is enough here because the transistor run is noise-free.
-let found = 0
-let bit = 32
-while bit ge 1
-  let trial = found + bit
-  alterparam code = $&trial
-  reset
-  tran 1n 99.5n
-  meas tran hit_level find v(hit) at=99n
-  meas tran supply_level find v(vddd) at=99n
-  if hit_level gt supply_level/2
-    let found = trial
-  end
-  let bit = floor(bit/2)
-end
-let mid = found + 16
-echo "found_code = $&found"
-echo "mid_code = $&mid"
-if mid gt 63
-  echo "error: the search found code $&found, so mid code leaves the DAC's range"
-  quit 1
-end
-
-* TRIP POINT AT MID CODE
-alterparam code = $&mid
-alterparam calbit = 0
-let k = 0
-while k < length(offsets)
-  let offset = offsets[k]
-  alterparam pixoff = $&offset
-  reset
-  let low = 0
-  let high = 4m
-  while (high - low) gt 10u
-    let trial = (low + high)/2
-    let half = trial/2
-    let minus = -half
-    alter @vsig1_p[pulse] = [ 0 $&half 48n 1n 1n 50n 1 ]
-    alter @vsig1_n[pulse] = [ 0 $&minus 48n 1n 1n 50n 1 ]
-    tran 1n 99.5n
-    meas tran hit_level find v(hit) at=99n
-    meas tran supply_level find v(vddd) at=99n
-    if hit_level gt supply_level/2
-      let high = trial
-    else
-      let low = trial
+while k < cycles
+  let start = k*cycle
+  let half = 0
+  if k lt searches
+    * SEARCH: with cal high and the pixel at reset, keep each bit that still gives a hit. One
+    * decision a step is enough, because the transistor run is noise-free.
+    let trial = found + bit
+    let index = 0
+    while index < 6
+      let level = supply*(floor(trial/2^index) - 2*floor(trial/2^(index+1)))
+      alter vcode$&index dc = $&level
+      let index = index + 1
     end
-  end
-  let trip = 1000*(low + high)/2
-  let edge = (low lt 5u) or (high gt 3.995m)
-  if edge
-    echo "error: the trip point at pixel offset $&offset V lies outside 0 to 4 mV"
   else
-    echo "fine_mid_mv = $&trip"
+    * TRIP POINT AT MID CODE, bisected between 0 and 4 mV for each pixel offset
+    let steps = k - searches - bisections*floor((k - searches)/bisections)
+    if steps eq 0
+      let offset = offsets[floor((k - searches)/bisections)]
+      let side_p = reset_p + offset/2
+      let side_n = reset_n - offset/2
+      alter vpix_p dc = $&side_p
+      alter vpix_n dc = $&side_n
+      let low = 0
+      let high = 4m
+    end
+    let half = (low + high)/4
+  end
+  let minus = -half
+  let t_signal = start + 48n
+  alter @vsig1_p[pulse] = [ 0 $&half $&t_signal 1n 1n 50n 1 ]
+  alter @vsig1_n[pulse] = [ 0 $&minus $&t_signal 1n 1n 50n 1 ]
+  let stop_at = start + 100.5n
+  stop when time > $&stop_at
+  if k eq 0
+    let stop_end = cycles*cycle
+    tran 1n $&stop_end
+  else
+    resume
+  end
+  delete all
+
+  let t_read = start + 99n
+  meas tran hit_level find v(hit) at=$&t_read
+  meas tran supply_level find v(vddd) at=$&t_read
+  let decided = hit_level gt supply_level/2
+  if k lt searches
+    if decided
+      let found = trial
+    end
+    let bit = floor(bit/2)
+    if k eq searches - 1
+      let mid = found + 16
+      echo "found_code = $&found"
+      echo "mid_code = $&mid"
+      if mid gt 63
+        echo "error: the search found code $&found, so mid code leaves the DAC's range"
+        quit 1
+      end
+      let index = 0
+      while index < 6
+        let level = supply*(floor(mid/2^index) - 2*floor(mid/2^(index+1)))
+        alter vcode$&index dc = $&level
+        let index = index + 1
+      end
+      alter vcal dc = 0
+    end
+  else
+    if decided
+      let high = 2*half
+    else
+      let low = 2*half
+    end
+    if steps eq bisections - 1
+      let trip = 1000*(low + high)/2
+      let edge = (low lt 5u) or (high gt 3.995m)
+      if edge
+        echo "error: the trip point at pixel offset $&offset V lies outside 0 to 4 mV"
+      else
+        echo "fine_mid_mv = $&trip"
+      end
+    end
   end
   let k = k + 1
 end

@@ -30,17 +30,36 @@ converged, which took 1844 iterations and 2.7 s at tt.
 - Fix: ``gminsteps=0`` in the configuration's SPICE options, so ngspice goes straight to
   source stepping (389 iterations, 0.5 s).
 
+Operating points after a transient
+----------------------------------
+
+At the slow corner every operating point that followed a transient failed (source stepping,
+then ngspice's transient operating point), while the first one of each run converged. The
+offset, threshold and settling benches lost their figures there.
+
+- Cause: ngspice starts each new operating point from the state that the last analysis left,
+  with a decided latch and flip-flop, and at -20 C the bias's sub-threshold nodes do not
+  recover from it.
+- Fix: the offset and threshold benches run every step as one more cycle of a single
+  transient, paused after each decision with ``stop when`` and continued with ``resume``,
+  so only the first cycle starts from an operating point. This is also how the circuit runs.
+  The settling and noise benches read the circuit again (``reset``) before each change of
+  state. No mismatch is drawn in those two.
+
+In the amplify state the coupled nodes are held only by off switches, and that operating
+point failed at every corner. The benches that need it (settling, noise, dac_codes) include
+``benches/amplify_hold.inc``, eight 1 Gohm bench resistors from the coupled nodes to their
+reset levels. They are not part of the design.
+
 Offset run time
 ---------------
 
-One offset run (one sample, one corner) bisects to 10 uV in 9 steps after two bracket
-steps, plus one repeat of the first step, so it runs 12 single-cycle transients. At tt it took
-33 CPU-seconds with ngspice's default reltol, against 59 s with reltol=1e-4
-(``signoff sim signoff/sinzero.toml offset --corner tt --samples 0``). Both gave the same
-residual (-0.0742 mV at nominal matching). The repeated first step differed by 0.4 uV
-referred to the input at the default reltol and by 0.009 uV at 1e-4, which is the solver's
-tolerance, not a change of circuit, so the row offset_same_circuit allows 5 uV (half the
-bisection's resolution).
+One offset run (one sample, one corner) is twelve cycles of one transient: a warm-up cycle,
+two bracket cycles at +-2 mV and nine bisection cycles to 7.8 uV. It took 35 CPU-seconds at the
+slow corner (``signoff sim signoff/sinzero.toml offset --corner slow --samples 0``). With
+reltol=1e-4 an earlier single-transient version took 59 s at tt against 33 s at ngspice's
+default, and both gave the same residual (-0.0742 mV at nominal matching), so the default
+stands.
 
 Measurement code in ngspice
 ---------------------------

@@ -78,10 +78,12 @@ test or run named in the last column is the one that covers the finding now.
        again makes every bisection step test another circuit, which biases the offset sigma
        low.
      - high
-     - The offset bench steps the signal by altering its source, with no reload. A run here
-       showed that the kit's mismatch is drawn again on reset after setseed, and kept
-       after .option seed, which signoff sets.
-     - ``offset`` bench repeats its first step at the end (row offset_same_circuit).
+     - The offset bench runs its bisection as successive cycles of one transient and steps
+       the signal by altering its source, so the circuit is never read again. A run here
+       showed that the kit's mismatch is drawn again on reset after setseed, and kept after
+       .option seed, which signoff sets.
+     - ``offset`` bench reads the drawn threshold shifts of A1's and the latch's input pairs
+       before the first cycle and after the last (row offset_same_circuit).
    * - C2
      - Codes 16, 32 and 63 miss a DAC whose bits 0 and 3 are swapped, negative thresholds and
        the x4 ratio.

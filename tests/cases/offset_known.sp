@@ -2,7 +2,9 @@ Offset bisection on a stand-in with a known trip point
 * expect residual_mv 0.237 0.006
 * expect analog_mv 0.337 0.002
 * expect chain_gain 120 0.5
-* expect repeat_uv 0 0.001
+* expect redrawn_uv 0 0
+* expect a1_pair_shift_uv 0 0
+* expect resolution_uv 7.8125 0.001
 .include standin.spice
 .include ../../benches/fixture.inc
 .param tcyc=100n tper=100n tcal=45n tamp=48n tlat=88n tend=98n vcmi=0.7

@@ -38,6 +38,8 @@ Bd4 d4 vss V = 10m*(time < 100n ? 1 : exp(-(time - 100n)/tau4))
 Bamplified amplified vss V = v(signal)*(v(phi_amp) > 0.5*v(vddd) ? 1 : 0)
 Xcore vss amplified d1 d2 d3 d4 corep coren standin_core
 
+Xlatch vss standin_latch_pair
+
 * SUPPLY LOADS
 Ranalog vdda vss 12k
 Rreference vdda ibias 100k
@@ -59,9 +61,21 @@ Bx4p x4p vss V = 0.6
 Bx4n x4n vss V = 0.6
 Ba4p a4p vss V = 0.6 + 0.5*(gain4*v(signal) + v(d4))
 Ba4n a4n vss V = 0.6 - 0.5*(gain4*v(signal) + v(d4))
+* named like the discriminator's input devices, so the bench can read their drawn shifts
+Xa1 vss standin_pair
 Bcorep corep vss V = 0.9
 Bcoren coren vss V = 0.9
 .ends standin_core
+
+.subckt standin_pair vss
+Xm1 vss vss vss vss sg13_lv_nmos w=1u l=1u
+Xm2 vss vss vss vss sg13_lv_nmos w=1u l=1u
+.ends standin_pair
+
+.subckt standin_latch_pair vss
+Xinp vss vss vss vss sg13_lv_pmos w=1u l=1u
+Xinn vss vss vss vss sg13_lv_pmos w=1u l=1u
+.ends standin_latch_pair
 
 .param tau1=5n tau2=5n tau3=5n tau4=5n gain2=14 gain3=60 gain4=300
 .param w0=1 w1=2 w2=4 w3=8 w4=16 w5=32
