@@ -3,6 +3,7 @@ Vdda vdda 0 {vdd}
 Vddd vddd 0 {vdd}
 Vdrv vdrv 0 {vdd}
 Iref ibias 0 5u
+Cref ibias 0 1p                 ; pad and wiring of the reference pin
 
 * PHASE CLOCKS THROUGH DRIVERS
 Vcal_src cal_src 0 PULSE({vdd} 0 {tcal} 1n 1n {tcyc-tcal-2n} {tper})
@@ -11,29 +12,6 @@ Vlat_src lat_src 0 PULSE(0 {vdd} {tlat} 1n 1n {tend-tlat-1n} {tper})
 Xdrv_cal phi_cal cal_src vdrv 0 sg13g2_buf_4
 Xdrv_amp phi_amp amp_src vdrv 0 sg13g2_buf_4
 Xdrv_lat phi_latch lat_src vdrv 0 sg13g2_buf_4
-
-* STATIC PINS
-Vcode0 code0 0 {vdd*(floor(code/1)-2*floor(code/2))}
-Vcode1 code1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-Vcode2 code2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-Vcode3 code3 0 {vdd*(floor(code/8)-2*floor(code/16))}
-Vcode4 code4 0 {vdd*(floor(code/16)-2*floor(code/32))}
-Vcode5 code5 0 {vdd*(floor(code/32)-2*floor(code/64))}
-Vrange range 0 {vdd*rng}
-Vcal cal 0 {vdd*calbit}
-Vpd pd 0 0
-
-* PIXEL
-* Each side carries half of the differential signal. A cycle's signal rises at the start of
-* amplify and is held through the strobe, back at the reset level before the next calibrate.
-Vpix_p pix_p 0 DC {vcmi+pixoff/2} AC 0.5
-Vpix_n pix_n 0 DC {vcmi-pixoff/2} AC 0.5 180
-Vsig1_p sig1_p pix_p PULSE(0 {sig1/2} {tamp} 1n 1n {tcyc-tamp-2n} {per1})
-Vsig1_n sig1_n pix_n PULSE(0 {-sig1/2} {tamp} 1n 1n {tcyc-tamp-2n} {per1})
-Vsig2_p src_p sig1_p PULSE(0 {sig2/2} {tcyc+tamp} 1n 1n {tcyc-tamp-2n} {per2})
-Vsig2_n src_n sig1_n PULSE(0 {-sig2/2} {tcyc+tamp} 1n 1n {tcyc-tamp-2n} {per2})
-Rsrc_p src_p inp 2k
-Rsrc_n src_n inn 2k
 
 * DISCRIMINATOR
 Xdut vdda vddd 0 inp inn ibias phi_cal phi_amp phi_latch code0 code1 code2 code3 code4 code5

@@ -1,6 +1,7 @@
 Sinzero residual input offset after autozero, code 16, +15 mV pixel offset at reset
 .include ../spice/sinzero.spice
 .include fixture.inc
+.include drive.inc
 .param tcyc=100n tper=100n tcal=45n tamp=48n tlat=88n tend=98n vcmi=0.7
 .param code=16 rng=0 calbit=0 pixoff=15m sig1=0 sig2=0 per1=1 per2=1
 .include offset_bisect.inc

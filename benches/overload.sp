@@ -1,6 +1,7 @@
 Sinzero decisions after 20 mV overloads at 10 MS/s, fine code 32
 .include ../spice/sinzero.spice
 .include fixture.inc
+.include drive.inc
 .param tcyc=100n tper=100n tcal=45n tamp=48n tlat=88n tend=98n vcmi=0.7
 .param code=32 rng=0 calbit=0 pixoff=0 sig1=0 sig2=0 per1=1 per2=1
 .include overload_pairs.inc

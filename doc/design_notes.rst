@@ -46,6 +46,22 @@ offset, threshold and settling benches lost their figures there.
   The settling and noise benches read the circuit again (``reset``) before each change of
   state. No mismatch is drawn in those two.
 
+The DAC bench first ran one operating point per code after another. At slow every one after
+the first failed, and three other forms of the bench failed as well:
+
+- A quasi-static transient, paused every 30 ns for the next code, was not settled at slow
+  (cal shift read 3.3 LSB), because the DAC's reference node recovers slowly from the kick
+  of a code change.
+- A DC sweep of one index that drives the pins through bench B-sources settles exactly, but
+  at ngspice's default reltol A1's outputs are solved only to about 0.7 mV, and the bench
+  reads 0.1 mV steps. Tighter tolerances made the first point fail.
+- A bench servo that drives the input until A1's outputs balance lost its continuation on
+  the way.
+
+The bench now reads the circuit again (alterparam and reset) before each of its 130
+operating points, so each starts from a fresh parse, which converges at every corner. It takes
+about 3 minutes a corner.
+
 In the amplify state the coupled nodes are held only by off switches, and that operating
 point failed at every corner. The benches that need it (settling, noise, dac_codes) include
 ``benches/amplify_hold.inc``, eight 1 Gohm bench resistors from the coupled nodes to their

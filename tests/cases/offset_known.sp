@@ -7,6 +7,7 @@ Offset bisection on a stand-in with a known trip point
 * expect resolution_uv 7.8125 0.001
 .include standin.spice
 .include ../../benches/fixture.inc
+.include ../../benches/drive.inc
 .param tcyc=100n tper=100n tcal=45n tamp=48n tlat=88n tend=98n vcmi=0.7
 .param code=16 rng=0 calbit=0 pixoff=15m sig1=0 sig2=0 per1=1 per2=1
 .param residual=0.237m analog_shift=0.1m

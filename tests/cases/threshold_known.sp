@@ -7,6 +7,7 @@ Threshold search on a stand-in with a known offset and pixel-offset leak
 * expect-nth fine_mid_mv 3 2.235 0.006
 .include standin.spice
 .include ../../benches/fixture.inc
+.include ../../benches/drive.inc
 .param tcyc=100n tper=100n tcal=45n tamp=48n tlat=88n tend=98n vcmi=0.7
 .param code=0 rng=0 calbit=1 pixoff=0 sig1=0 sig2=0 per1=1 per2=1
 .param residual=0.41m pixel_leak=0.01
