@@ -1,13 +1,14 @@
 * AMPLIFY-STATE OPERATING POINT
 * With the reset switches open, the coupled nodes are held only by off switches, and ngspice's
-* operating point fails. These 1 Gohm bench resistors give each node the level that its last
-* reset left there. They are not part of the design: their time constant with the coupling
-* caps is 10 us or more, and above 1 MHz they add about 1 uV at the input.
-Rhold_x2p xdut.xcore.x2p xdut.vcm 1e9
-Rhold_x2n xdut.xcore.x2n xdut.vcm 1e9
-Rhold_x3p xdut.xcore.x3p xdut.vcm 1e9
-Rhold_x3n xdut.xcore.x3n xdut.vcm 1e9
-Rhold_x4p xdut.xcore.x4p xdut.vcm 1e9
-Rhold_x4n xdut.xcore.x4n xdut.vcm 1e9
-Rhold_corep xdut.corep xdut.vcmb 1e9
-Rhold_coren xdut.coren xdut.vcmb 1e9
+* operating point fails. These 100 Mohm bench resistors give each node the level that its last
+* reset left there (1 Gohm still failed at the slow corner). They are not part of the design:
+* their time constant with the coupling caps is 1 us or more, and their noise lies below
+* 20 kHz, far under the 1 MHz where the noise bench starts.
+Rhold_x2p xdut.xcore.x2p xdut.vcm 1e8
+Rhold_x2n xdut.xcore.x2n xdut.vcm 1e8
+Rhold_x3p xdut.xcore.x3p xdut.vcm 1e8
+Rhold_x3n xdut.xcore.x3n xdut.vcm 1e8
+Rhold_x4p xdut.xcore.x4p xdut.vcm 1e8
+Rhold_x4n xdut.xcore.x4n xdut.vcm 1e8
+Rhold_corep xdut.corep xdut.vcmb 1e8
+Rhold_coren xdut.coren xdut.vcmb 1e8

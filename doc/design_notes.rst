@@ -18,6 +18,35 @@ designed, ideal reset levels).
   nodes, which is the reason it exists. The same decks then gave 14 uV at tt and 91 uV at
   fast, and a chain gain of 63 at fast.
 
+Loop in the bias block
+----------------------
+
+In the first CI run three of the 90 offset samples failed, two of them at their first operating
+point at the slow corner (samples 23 and 24).
+
+- Cause: the cascode that holds the vbn reference unit's drain took its gate from vcm, and
+  vcm's follower is biased from vbn. A lower vcm starves the unit's drain, which raises vbn
+  and lowers vcm further, so the bias had a second state with vcm near ground and vbn near
+  the rail. The plan allows no self-biased block.
+- Fix: the cascode's gate comes from the gain-stage replica level (stagelevel), which sits at
+  the same voltage and depends on vbp alone.
+
+Solver aids
+-----------
+
+Some samples still stopped on numerics after that fix:
+
+- Slow sample 23 failed its first operating point with every solver setting tried but two:
+  default gmin stepping, or ``rshunt=1e12``. The configuration now sets ``rshunt=1e12``, which
+  puts 1 pA/V on every node, against nanoamps in the smallest DAC cell. Gmin stepping would
+  have cost 2 s more on every operating point.
+- A tt sample stopped with "timestep too small" at node ibias at the end of a strobe. The
+  bench reference was an ideal current source on a pin with almost no capacitance. The
+  fixture now puts 1 pF on that pin (pad and wiring), and the bias block holds vbp and vbn
+  with 1 pF each, because the latch's 16 um tail on vbp kicks it at every strobe edge.
+- Another stopped at the flip-flop's reset net. The static digital nets of the top level now
+  carry estimated wire loads like the others.
+
 Operating point of the whole discriminator
 ------------------------------------------
 
@@ -64,8 +93,10 @@ about 3 minutes a corner.
 
 In the amplify state the coupled nodes are held only by off switches, and that operating
 point failed at every corner. The benches that need it (settling, noise, dac_codes) include
-``benches/amplify_hold.inc``, eight 1 Gohm bench resistors from the coupled nodes to their
-reset levels. They are not part of the design.
+``benches/amplify_hold.inc``, eight bench resistors from the coupled nodes to their reset
+levels. They are not part of the design. 1 Gohm still failed at slow in the first CI run, so
+they are 100 Mohm. The slow-corner noise estimate was 160.0 uV with them, against 159.9 uV
+with 1 Gohm in an earlier run of the circuit before the bias fix.
 
 Offset run time
 ---------------

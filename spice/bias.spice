@@ -11,7 +11,7 @@ XM5 ibias ibias vdda vdda sg13_lv_pmos w=1u l=1u m=5  ; 5 uA at 5 vbp units
 XR1 ibias vbp vss rppd w=0.5u l=10u  ; lets pd pull vbp up without shorting the pin
 XC5 vdda vbp cap_cmim w=26u l=26u  ; 1 pF, holds vbp against the latch tail's strobe kick
 XM6 vbn vbp vdda vdda sg13_lv_pmos w=1u l=1u  ; 1 uA
-XM7 vbn vcm unit vss sg13_lv_nmos w=1u l=0.5u  ; holds the unit drain near a tail drain
+XM7 vbn stagelevel unit vss sg13_lv_nmos w=1u l=0.5u  ; holds the unit drain near a tail drain, gate from a level that vbn does not set
 XM8 unit vbn vss vss sg13_lv_nmos w=1u l=1u  ; vbn reference unit
 XC6 vbn vss cap_cmim w=26u l=26u  ; 1 pF, holds vbn against tail-drain kicks of the stages
 

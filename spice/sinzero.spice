@@ -30,4 +30,9 @@ Xw_e e vss cparasitic c=12f
 Xw_eb eb vss cparasitic c=12f
 Xw_strobe strobe vss cparasitic c=4f
 Xw_q q vss cparasitic c=3f
+Xw_qb qb vss cparasitic c=3f
+Xw_strobeb strobeb vss cparasitic c=4f
+Xw_ffclk ffclk vss cparasitic c=3f
+Xw_ffrstb ffrstb vss cparasitic c=3f
+Xw_hitb hitb vss cparasitic c=2f
 .ends sinzero
