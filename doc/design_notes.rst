@@ -50,7 +50,10 @@ Some samples still stopped on numerics after that fix:
   the falling edge of phi_latch, in the flip-flop clock's delay chain. Earlier stops fell on
   the same edge. ``abstol=1e-11`` (10 pA, against the default 1 pA) let it finish in the same
   44 s, while trtol=1, reltol=1e-4 and chgtol=1e-16 also did but took 69 to 100 s. The
-  configuration sets it.
+  third CI run then lost tt sample 13 on the same edge. trtol=1 (truncation error control
+  seven times tighter than the default) let samples 13 and 24 finish, as did reltol=1e-4 at
+  a higher cost, so the configuration sets both abstol=1e-11 and trtol=1. An offset run
+  then takes about 50 to 65 CPU-seconds, over the 40 s that was planned for it.
 
 Operating point of the whole discriminator
 ------------------------------------------
