@@ -29,7 +29,28 @@ and a wide equalizer across the pair that opens about 1.5 ns later.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one run of `signoff run signoff/sinzero.toml` on a clean clone
+(2026-12-22, the run that `.ci/run` makes, commit a033f55). All are from the schematic with
+estimated wire loads. No layout and no model exist yet. Corners: tt (1.2 V, 27 C), slow (ss,
+1.08 V, -20 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives).
+
+| Figure | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| Wrong decisions at 10 MS/s, codes 16, 32, 63 fine and 32 coarse (function) | 0 | 0 | 0 | 0 |
+| Wrong decisions after 20 mV overloads (overload) | 0 | 0 | 0 | 0 |
+| Residual input offset sigma, 30 samples, +15 mV pixel offset (offset) | 0.4 mV | 0.062 mV | 0.035 mV | 0.116 mV |
+| Worst stored pair error 40 ns into calibrate (settling) | 2 % | 0.10 % | 0.55 % | 0.03 % |
+| Fine threshold at mid code, pixel offsets -20, 0, +20 mV (threshold) | 1.5 to 2.5 mV | 1.957, 1.957, 1.988 | 2.082, 2.066, 2.113 | 1.863, 1.863, 1.879 |
+| Input noise, estimate from .noise with sampled noise (noise) | 250 uV | 187 uV | 160 uV | 228 uV |
+| Supply current at 10 MS/s, reference included (supply) | 170 uA | 100.7 uA | | |
+| DAC worst code error, both ranges (dac_codes) | 0.5 LSB | 0.14 | 0.22 | 0.09 |
+| Coarse over fine LSB (dac_codes) | 3.8 to 4.2 | 3.97 | 4.03 | 3.90 |
+| Threshold shift with cal high (dac_codes) | -0.6 to -0.4 LSB | -0.500 | -0.500 | -0.498 |
+| Wrong decisions at 20 MS/s after overloads, stretch (overload20) | 0 | 0 | 3 | 0 |
+
+The same run caught the planted fault (DAC bits 0 and 3 swapped). The 20 MS/s stretch row
+misses at the slow corner and gates nothing. The calibration, model, logic and flow rows have
+no bench yet and stand in `signoff/pending`, so the run ends `SIGNOFF OPEN`.
 
 ## Tools
 
