@@ -18,7 +18,6 @@ let stop_at = 0
 let decided = 0
 let levels = vector(2)
 let decisions = vector(2)
-let first_level = 0
 let gain = 0
 let analog = 0
 let bracketed = 0
@@ -76,7 +75,6 @@ while k < cycles
     let levels[2 - k] = latch_p - latch_n
   end
   if k eq 2
-    let first_level = levels[0]
     let gain = (levels[1] - levels[0])/(high - low)
     let analog = low - levels[0]/gain
     let bracketed = (decisions[0] eq 0) and (decisions[1] eq 1)
