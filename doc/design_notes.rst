@@ -52,8 +52,9 @@ Some samples still stopped on numerics after that fix:
   44 s, while trtol=1, reltol=1e-4 and chgtol=1e-16 also did but took 69 to 100 s. The
   third CI run then lost tt sample 13 on the same edge. trtol=1 (truncation error control
   seven times tighter than the default) let samples 13 and 24 finish, as did reltol=1e-4 at
-  a higher cost, so the configuration sets both abstol=1e-11 and trtol=1. An offset run
-  then takes about 50 to 65 CPU-seconds, over the 40 s that was planned for it.
+  a higher cost, so the configuration sets both abstol=1e-11 and trtol=1. With trtol=1 the
+  two samples took 63 and 64 CPU-seconds, run four at a time, over the 40 s that was
+  planned for an offset run.
 
 Operating point of the whole discriminator
 ------------------------------------------
@@ -110,8 +111,9 @@ Offset run time
 ---------------
 
 One offset run (one sample, one corner) is twelve cycles of one transient: a warm-up cycle,
-two bracket cycles at +-2 mV and nine bisection cycles to 7.8 uV. It took 35 CPU-seconds at the
-slow corner (``signoff sim signoff/sinzero.toml offset --corner slow --samples 0``). With
+two bracket cycles at +-2 mV and nine bisection cycles to 7.8 uV. Before the solver option
+trtol=1 (see Solver aids) it took 35 CPU-seconds at the slow corner
+(``signoff sim signoff/sinzero.toml offset --corner slow --samples 0``). With
 reltol=1e-4 an earlier single-transient version took 59 s at tt against 33 s at ngspice's
 default, and both gave the same residual (-0.0742 mV at nominal matching), so the default
 stands.
