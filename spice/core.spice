@@ -4,6 +4,9 @@
 XA1 vdda vss inp inn a1p a1n vbn vbp input_stage
 XC1P x2p a1p cap_cmim w=11.5u l=11.5u  ; 200 fF for kT/C
 XC1N x2n a1n cap_cmim w=11.5u l=11.5u  ; 200 fF for kT/C
+* A1's calibrate bandwidth sets the noise that C1 stores. This capacitor narrows it to a time
+* constant near 7.3 ns at slow, inside the 8 ns that calibrate settling allows after extraction.
+XCA a1p a1n cap_cmim w=5.5u l=5.5u  ; 46 fF across the outputs
 XS2 vdda vss x2p x2n vcm s sb e eb reset_switch
 
 * SECOND STAGE
