@@ -1,14 +1,14 @@
-* PAIR PROBES
-* The voltage across each side of a coupling pair, so .noise can read the pair's differential
-* stored voltage. They load nothing.
-Eprobe1p pprobe1 0 xdut.a1p xdut.xcore.x2p 1
-Eprobe1n nprobe1 0 xdut.a1n xdut.xcore.x2n 1
-Eprobe2p pprobe2 0 xdut.xcore.a2p xdut.xcore.x3p 1
-Eprobe2n nprobe2 0 xdut.xcore.a2n xdut.xcore.x3n 1
-Eprobe3p pprobe3 0 xdut.xcore.a3p xdut.xcore.x4p 1
-Eprobe3n nprobe3 0 xdut.xcore.a3n xdut.xcore.x4n 1
-Eprobe4p pprobe4 0 xdut.xcore.a4p xdut.corep 1
-Eprobe4n nprobe4 0 xdut.xcore.a4n xdut.coren 1
+* HELD-CHARGE PROBES
+* Each coupling pair's charge is held on its floating plate, the next stage's input. In amplify
+* a change of that charge moves the floating node by itself, while the stage output reaches it
+* only through the divider from output to input. So the held error is the floating node's
+* noise less the divider times the output's, and it is referred to the input by the gain to the
+* floating node. The dividers are measured first and set here by alterparam.
+.param divider1=1 divider2=1 divider3=1 divider4=1
+Bheld1 held1 0 V = v(xdut.xcore.x2p) - v(xdut.xcore.x2n) - divider1*(v(xdut.a1p) - v(xdut.a1n))
+Bheld2 held2 0 V = v(xdut.xcore.x3p) - v(xdut.xcore.x3n) - divider2*(v(xdut.xcore.a2p) - v(xdut.xcore.a2n))
+Bheld3 held3 0 V = v(xdut.xcore.x4p) - v(xdut.xcore.x4n) - divider3*(v(xdut.xcore.a3p) - v(xdut.xcore.a3n))
+Bheld4 held4 0 V = v(xdut.corep) - v(xdut.coren) - divider4*(v(xdut.xcore.a4p) - v(xdut.xcore.a4n))
 
 .control
 * ngspice has no periodic noise analysis, so this is an estimate. Both phases are integrated
@@ -16,13 +16,16 @@ Eprobe4n nprobe4 0 xdut.xcore.a4n xdut.coren 1
 * and deciding).
 let gain_latch = 0
 let gain = vector(4)
+let floating = vector(4)
+let divider = vector(4)
 let stored = vector(4)
 let amplify_uv = 0
 let total = 0
 let pair = 1
+let ratio = 0
 let supply = @vdda[dc]
 
-* AMPLIFY PHASE
+* AMPLIFY-STATE GAINS
 * An operating point can fail from the state that another analysis leaves, so the circuit is
 * read again before each one.
 alter @vcal_src[pulse] = [ 0 0 45n 1n 1n 53n 1 ]
@@ -33,20 +36,36 @@ let gain[0] = mag(v(xdut.a1p) - v(xdut.a1n))
 let gain[1] = mag(v(xdut.xcore.a2p) - v(xdut.xcore.a2n))
 let gain[2] = mag(v(xdut.xcore.a3p) - v(xdut.xcore.a3n))
 let gain[3] = mag(v(xdut.xcore.a4p) - v(xdut.xcore.a4n))
+let floating[0] = mag(v(xdut.xcore.x2p) - v(xdut.xcore.x2n))
+let floating[1] = mag(v(xdut.xcore.x3p) - v(xdut.xcore.x3n))
+let floating[2] = mag(v(xdut.xcore.x4p) - v(xdut.xcore.x4n))
+let floating[3] = mag(v(xdut.corep) - v(xdut.coren))
+while pair le 4
+  if (gain[pair - 1] < 1e-3) or (floating[pair - 1] < 1e-3)
+    echo "error: pair $&pair passes no signal in amplify, so its held noise cannot be referred"
+    quit 1
+  end
+  let divider[pair - 1] = floating[pair - 1]/gain[pair - 1]
+  let ratio = divider[pair - 1]
+  alterparam divider$&pair = $&ratio
+  let pair = pair + 1
+end
+
+* AMPLIFY PHASE
 reset
 alter @vcal_src[pulse] = [ 0 0 45n 1n 1n 53n 1 ]
 alter @vamp_src[pulse] = [ $&supply $&supply 48n 1n 1n 39n 1 ]
 noise v(xdut.latp, xdut.latn) vpix_p dec 50 1meg 10g
 let amplify_uv = 1e6*onoise_total/gain_latch
 
-* SAMPLED IN CALIBRATE
-* After reset the phase clocks are back at their levels at time zero, which is calibrate.
-* The noise across a pair while its reset switches are closed is what they freeze on it: the
-* stage's own noise over its calibrate bandwidth plus the switches' kT/C.
+* HELD IN CALIBRATE
+* After reset the phase clocks are back at their levels at time zero, which is calibrate. The
+* switches freeze the stage's own noise over its calibrate bandwidth plus their kT/C.
+let pair = 1
 while pair le 4
   reset
-  noise v(pprobe$&pair, nprobe$&pair) vpix_p dec 50 1meg 10g
-  let stored[pair - 1] = 1e6*onoise_total/gain[pair - 1]
+  noise v(held$&pair) vpix_p dec 50 1meg 10g
+  let stored[pair - 1] = 1e6*onoise_total/floating[pair - 1]
   let pair = pair + 1
 end
 
@@ -56,8 +75,16 @@ let stored_c1 = stored[0]
 let stored_c2 = stored[1]
 let stored_c3 = stored[2]
 let stored_c4 = stored[3]
+let divider_c1 = divider[0]
+let divider_c2 = divider[1]
+let divider_c3 = divider[2]
+let divider_c4 = divider[3]
 echo "note: input_uvrms is an estimate from .noise, not a periodic noise analysis"
 echo "gain_to_latch = $&gain_latch"
+echo "divider_c1 = $&divider_c1"
+echo "divider_c2 = $&divider_c2"
+echo "divider_c3 = $&divider_c3"
+echo "divider_c4 = $&divider_c4"
 echo "amplify_uv = $&amplify_uv"
 echo "stored_c1_uv = $&stored_c1"
 echo "stored_c2_uv = $&stored_c2"

@@ -1,10 +1,12 @@
 Noise estimate on a stand-in with known source, latch and second-pair noise
 * expect gain_to_latch 10 0.001
 * expect amplify_uv 128.15 0.6
-* expect stored_c2_uv 31.67 0.15
+* expect stored_c2_uv 39.59 0.15
+* expect divider_c2 0.8 0.001
+* expect divider_c4 0.6 0.001
 * expect stored_c1_uv 0 0.01
 * expect stored_c3_uv 0 0.01
-* expect input_uvrms 132.0 0.6
+* expect input_uvrms 134.1 0.6
 .include standin.spice
 .include ../../benches/fixture.inc
 .include ../../benches/drive.inc

@@ -47,24 +47,24 @@ Rdigital vddd vss 240k
 .ends sinzero
 
 .subckt standin_core vss signal d1 d2 d3 d4 corep coren
-Bx2p x2p vss V = 0.6 - 0.5*v(d1)
-Bx2n x2n vss V = 0.6 + 0.5*v(d1)
+Bx2p x2p vss V = 0.6 - 0.5*v(d1) + 0.5*plate1*3.2*v(signal)
+Bx2n x2n vss V = 0.6 + 0.5*v(d1) - 0.5*plate1*3.2*v(signal)
 Ba2p a2p vss V = 0.6 + 0.5*(gain2*v(signal) + v(d2))
 Ba2n a2n vss V = 0.6 - 0.5*(gain2*v(signal) + v(d2))
-Bx3p x3p_source vss V = 0.6
+Bx3p x3p_source vss V = 0.6 + 0.5*plate2*gain2*v(signal)
 Rx3p x3p_source x3p 10k
 Cx3p x3p vss 20f
-Bx3n x3n vss V = 0.6
+Bx3n x3n vss V = 0.6 - 0.5*plate2*gain2*v(signal)
 Ba3p a3p vss V = 0.6 + 0.5*(gain3*v(signal) + v(d3))
 Ba3n a3n vss V = 0.6 - 0.5*(gain3*v(signal) + v(d3))
-Bx4p x4p vss V = 0.6
-Bx4n x4n vss V = 0.6
+Bx4p x4p vss V = 0.6 + 0.5*plate3*gain3*v(signal)
+Bx4n x4n vss V = 0.6 - 0.5*plate3*gain3*v(signal)
 Ba4p a4p vss V = 0.6 + 0.5*(gain4*v(signal) + v(d4))
 Ba4n a4n vss V = 0.6 - 0.5*(gain4*v(signal) + v(d4))
 * named like the discriminator's input devices, so the bench can read their drawn shifts
 Xa1 vss standin_pair
-Bcorep corep vss V = 0.9
-Bcoren coren vss V = 0.9
+Bcorep corep vss V = 0.9 + 0.5*plate4*gain4*v(signal)
+Bcoren coren vss V = 0.9 - 0.5*plate4*gain4*v(signal)
 .ends standin_core
 
 .subckt standin_pair vss
@@ -78,6 +78,8 @@ Xinn vss vss vss vss sg13_lv_pmos w=1u l=1u
 .ends standin_latch_pair
 
 .param tau1=5n tau2=5n tau3=5n tau4=5n gain2=14 gain3=60 gain4=300
+* share of each stage's output that reaches the floating plate after it in amplify
+.param plate1=0.9 plate2=0.8 plate3=0.7 plate4=0.6
 .param w0=1 w1=2 w2=4 w3=8 w4=16 w5=32
 .param lsb=0.125m range_ratio=4 cal_step=0.5 residual=0 pixel_leak=0
 .param polarity=1 chain_gain=120 analog_shift=0
