@@ -26,22 +26,36 @@ let minus = 0
 let offset = 0
 let side_p = 0
 let side_n = 0
-let low = 0
-let high = 0
 let trip = 0
-let edge = 0
-let steps = 0
-compose offsets values -20m 0 20m
+let bisections = 7
 let searches = 6
-let bisections = 9
-let cycles = searches + length(offsets)*bisections
+let quiet_end = searches + bisections
+let cycles = quiet_end + 1 + 2*bisections
+let lows = vector(3)
+let highs = vector(3)
+let slot = 0
+let levels = vector(3)
+let levels[0] = -20m
+let levels[1] = 0
+let levels[2] = 20m
 
+* Cycles 0 to 5 search with cal high and the pixel at reset. The next seven bisect the trip
+* point at mid code with the pixel reset level at 0. After one cycle at -20 mV the reset level
+* then alternates between +20 and -20 mV every cycle, as between the pixels of a column, and
+* the two levels' bisections are interleaved, so each decision follows a 40 mV step.
+let lows[0] = 0
+let lows[1] = 0
+let lows[2] = 0
+let highs[0] = 4m
+let highs[1] = 4m
+let highs[2] = 4m
 while k < cycles
   let start = k*cycle
   let half = 0
+  let slot = -1
   if k lt searches
-    * SEARCH: with cal high and the pixel at reset, keep each bit that still gives a hit. One
-    * decision a step is enough, because the transistor run is noise-free.
+    * SEARCH: keep each bit that still gives a hit. One decision a step is enough, because
+    * the transistor run is noise-free.
     let trial = found + bit
     let index = 0
     while index < 6
@@ -50,18 +64,24 @@ while k < cycles
       let index = index + 1
     end
   else
-    * TRIP POINT AT MID CODE, bisected between 0 and 4 mV for each pixel offset
-    let steps = k - searches - bisections*floor((k - searches)/bisections)
-    if steps eq 0
-      let offset = offsets[floor((k - searches)/bisections)]
-      let side_p = reset_p + offset/2
-      let side_n = reset_n - offset/2
-      alter vpix_p dc = $&side_p
-      alter vpix_n dc = $&side_n
-      let low = 0
-      let high = 4m
+    let offset = 0
+    if k lt quiet_end
+      let slot = 1
     end
-    let half = (low + high)/4
+    if k eq quiet_end
+      let offset = -20m
+    end
+    if k gt quiet_end
+      let slot = 2 - 2*floor((k - quiet_end - 1) - 2*floor((k - quiet_end - 1)/2))
+      let offset = levels[slot]
+    end
+    let side_p = reset_p + offset/2
+    let side_n = reset_n - offset/2
+    alter vpix_p dc = $&side_p
+    alter vpix_n dc = $&side_n
+    if slot ge 0
+      let half = (lows[slot] + highs[slot])/4
+    end
   end
   let minus = -half
   let t_signal = start + 48n
@@ -102,22 +122,29 @@ while k < cycles
       end
       alter vcal dc = 0
     end
-  else
+  end
+  if slot ge 0
     if decided
-      let high = 2*half
+      let highs[slot] = 2*half
     else
-      let low = 2*half
-    end
-    if steps eq bisections - 1
-      let trip = 1000*(low + high)/2
-      let edge = (low lt 5u) or (high gt 3.995m)
-      if edge
-        echo "error: the trip point at pixel offset $&offset V lies outside 0 to 4 mV"
-      else
-        echo "fine_mid_mv = $&trip"
-      end
+      let lows[slot] = 2*half
     end
   end
   let k = k + 1
 end
+
+* TRIP POINTS
+let slot = 0
+while slot < 3
+  let offset = levels[slot]
+  if (lows[slot] lt 5u) or (highs[slot] gt 3.995m)
+    echo "error: the trip point at pixel offset $&offset V lies outside 0 to 4 mV"
+    quit 1
+  end
+  let trip = 1000*(lows[slot] + highs[slot])/2
+  echo "fine_mid_mv = $&trip"
+  let slot = slot + 1
+end
+let resolution = 1e6*(highs[1] - lows[1])
+echo "resolution_uv = $&resolution"
 .endc

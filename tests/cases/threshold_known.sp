@@ -2,9 +2,10 @@ Threshold search on a stand-in with a known offset and pixel-offset leak
 * expect found_code 13 0
 * expect mid_code 29 0
 * expect-count fine_mid_mv 3
-* expect-nth fine_mid_mv 1 1.835 0.006
-* expect-nth fine_mid_mv 2 2.035 0.006
-* expect-nth fine_mid_mv 3 2.235 0.006
+* expect-nth fine_mid_mv 1 1.835 0.016
+* expect-nth fine_mid_mv 2 2.035 0.016
+* expect-nth fine_mid_mv 3 2.235 0.016
+* expect resolution_uv 31.25 0.01
 .include standin.spice
 .include ../../benches/fixture.inc
 .include ../../benches/drive.inc
