@@ -7,9 +7,13 @@ save hit vddd xdut.latp xdut.latn
 * an operating point. Vectors made after an analysis vanish with the next one, so every
 * vector that outlives an analysis is made here first.
 let cycle = 100n
-let cycles = 12
-let low = -2m
-let high = 2m
+let bracket = 0.5m
+let check = 10u
+let resolution_wanted = 20u
+let cycles_most = 14
+let low = -bracket
+let high = bracket
+let outer = 2m
 let trial = 0
 let half = 0
 let minus = 0
@@ -20,31 +24,38 @@ let levels = vector(2)
 let decisions = vector(2)
 let gain = 0
 let analog = 0
-let bracketed = 0
-let steps = 0
+let confirmed = 0
+let done = 0
 let redrawn = 0
 let residual = 0
 let analog_residual = 0
-let at_low = 0
-let at_high = 0
 let k = 0
 
-* The drawn threshold shifts of A1's and the latch's input pairs, read before the first cycle
-* and after the last, show that the circuit never changed.
+* The drawn threshold shifts of the latch's and the buffer's input devices, read before the
+* first cycle and after the last, show that the circuit never changed. The core's devices
+* are renumbered when it is extracted, so they cannot be read by name.
 let drawn = vector(4)
-let drawn[0] = @n.xdut.xcore.xa1.xm1.nsg13_lv_nmos[delvto]
-let drawn[1] = @n.xdut.xcore.xa1.xm2.nsg13_lv_nmos[delvto]
-let drawn[2] = @n.xdut.xlatch.xinp.nsg13_lv_pmos[delvto]
-let drawn[3] = @n.xdut.xlatch.xinn.nsg13_lv_pmos[delvto]
+let drawn[0] = @n.xdut.xlatch.xinp.nsg13_lv_pmos[delvto]
+let drawn[1] = @n.xdut.xlatch.xinn.nsg13_lv_pmos[delvto]
+let drawn[2] = @n.xdut.xbuffer.xm1.nsg13_lv_nmos[delvto]
+let drawn[3] = @n.xdut.xbuffer.xm2.nsg13_lv_nmos[delvto]
 
-* Cycle 0 warms the reset levels up from the operating point, cycles 1 and 2 bracket the trip
-* point at +2 and -2 mV, and the bisection follows.
-while k < cycles
-  let trial = -2m
+* Cycle 0 warms the reset levels up from the operating point. Cycles 1 and 2 at +0.5 and
+* -0.5 mV give the trip point by interpolating the latch's input levels, where the chain is
+* still nearly linear, and cycles 3 and 4 confirm it 10 uV below and above. A miss falls back
+* to bisection of the bracket that the decisions leave, down to 20 uV.
+while done eq 0
+  let trial = -bracket
   if k eq 1
-    let trial = high
+    let trial = bracket
   end
-  if k gt 2
+  if k eq 3
+    let trial = analog - check
+  end
+  if k eq 4
+    let trial = analog + check
+  end
+  if k gt 4
     let trial = (low + high)/2
   end
   let start = k*cycle
@@ -56,7 +67,7 @@ while k < cycles
   let stop_at = start + 100.5n
   stop when time > $&stop_at
   if k eq 0
-    let stop_end = cycles*cycle
+    let stop_end = cycles_most*cycle
     tran 1n $&stop_end
   else
     resume
@@ -75,40 +86,64 @@ while k < cycles
     let levels[2 - k] = latch_p - latch_n
   end
   if k eq 2
-    let gain = (levels[1] - levels[0])/(high - low)
-    let analog = low - levels[0]/gain
-    let bracketed = (decisions[0] eq 0) and (decisions[1] eq 1)
-    if bracketed eq 0
-      let at_low = decisions[0]
-      let at_high = decisions[1]
-      echo "error: the trip point lies outside -2 to +2 mV (decisions $&at_low at -2 mV, $&at_high at +2 mV)"
+    let gain = (levels[1] - levels[0])/(2*bracket)
+    let analog = -bracket - levels[0]/gain
+    if (decisions[0] eq 1) and (decisions[1] eq 1)
+      let low = -outer
+      let high = -bracket
+    end
+    if (decisions[0] eq 0) and (decisions[1] eq 0)
+      let low = bracket
+      let high = outer
+    end
+    if decisions[0] gt decisions[1]
+      echo "error: the discriminator decided 1 at -0.5 mV and 0 at +0.5 mV, so its output is inverted"
       quit 1
+    end
+    if (analog lt low) or (analog gt high)
+      let analog = (low + high)/2
     end
   end
   if k gt 2
-    if decided
+    if decided and (trial lt high)
       let high = trial
-    else
+    end
+    if (decided eq 0) and (trial gt low)
       let low = trial
     end
-    let steps = steps + 1
+  end
+  if k eq 4
+    let confirmed = (high - low) le (2*check + 1e-9)
   end
   let k = k + 1
+  if (k gt 4) and ((high - low) le (resolution_wanted + 1e-9))
+    let done = 1
+  end
+  if (done eq 0) and (k ge cycles_most)
+    echo "error: the trip point did not converge to 20 uV in $&cycles_most cycles"
+    quit 1
+  end
 end
 
-let redrawn = 1e6*abs(@n.xdut.xcore.xa1.xm1.nsg13_lv_nmos[delvto] - drawn[0])
-let redrawn = redrawn + 1e6*abs(@n.xdut.xcore.xa1.xm2.nsg13_lv_nmos[delvto] - drawn[1])
-let redrawn = redrawn + 1e6*abs(@n.xdut.xlatch.xinp.nsg13_lv_pmos[delvto] - drawn[2])
-let redrawn = redrawn + 1e6*abs(@n.xdut.xlatch.xinn.nsg13_lv_pmos[delvto] - drawn[3])
-let a1_shift = 1e6*(drawn[0] - drawn[1])
+if (low le (-outer + 1e-9)) or (high ge (outer - 1e-9))
+  echo "error: the trip point lies outside -2 to +2 mV"
+  quit 1
+end
+
+let redrawn = 1e6*abs(@n.xdut.xlatch.xinp.nsg13_lv_pmos[delvto] - drawn[0])
+let redrawn = redrawn + 1e6*abs(@n.xdut.xlatch.xinn.nsg13_lv_pmos[delvto] - drawn[1])
+let redrawn = redrawn + 1e6*abs(@n.xdut.xbuffer.xm1.nsg13_lv_nmos[delvto] - drawn[2])
+let redrawn = redrawn + 1e6*abs(@n.xdut.xbuffer.xm2.nsg13_lv_nmos[delvto] - drawn[3])
+let latch_shift = 1e6*(drawn[0] - drawn[1])
 let residual = 1000*(low + high)/2
 let analog_residual = 1000*analog
 let resolution = 1e6*(high - low)
-echo "bisection_steps = $&steps"
+echo "cycles = $&k"
+echo "confirmed = $&confirmed"
 echo "resolution_uv = $&resolution"
 echo "chain_gain = $&gain"
 echo "analog_mv = $&analog_residual"
-echo "a1_pair_shift_uv = $&a1_shift"
+echo "latch_pair_shift_uv = $&latch_shift"
 echo "redrawn_uv = $&redrawn"
 echo "residual_mv = $&residual"
 .endc

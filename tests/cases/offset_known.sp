@@ -1,10 +1,11 @@
 Offset bisection on a stand-in with a known trip point
-* expect residual_mv 0.237 0.006
+* expect residual_mv 0.237 0.010
+* expect confirmed 0 0
 * expect analog_mv 0.337 0.002
 * expect chain_gain 120 0.5
 * expect redrawn_uv 0 0
-* expect a1_pair_shift_uv 0 0
-* expect resolution_uv 7.8125 0.001
+* expect latch_pair_shift_uv 0 0
+* expect-absent a1_pair_shift_uv
 .include standin.spice
 .include ../../benches/fixture.inc
 .include ../../benches/drive.inc

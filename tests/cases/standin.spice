@@ -39,6 +39,7 @@ Bamplified amplified vss V = v(signal)*(v(phi_amp) > 0.5*v(vddd) ? 1 : 0)
 Xcore vss amplified d1 d2 d3 d4 corep coren standin_core
 
 Xlatch vss standin_latch_pair
+Xbuffer vss standin_pair
 
 * SUPPLY LOADS
 Ranalog vdda vss 12k
