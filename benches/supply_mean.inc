@@ -1,8 +1,8 @@
 .control
 save vdda#branch vddd#branch
-tran 1n 3u
-meas tran analog_a avg i(vdda) from=2u to=3u
-meas tran digital_a avg i(vddd) from=2u to=3u
+tran 1n 1.5u
+meas tran analog_a avg i(vdda) from=0.5u to=1.5u
+meas tran digital_a avg i(vddd) from=0.5u to=1.5u
 let analog_ua = -1e6*analog_a
 let digital_ua = -1e6*digital_a
 let current = analog_ua + digital_ua
