@@ -100,3 +100,102 @@ test or run named in the last column is the one that covers the finding now.
        side in amplify while cal is high, which lowers the threshold by half an LSB. The
        model and the calibration logic must use the same half-LSB step downwards.
      - ``dac_codes`` bench (row dac_cal_shift). The model and logic parts are pending.
+
+The first circuit was reviewed by rerunning CI on a clean clone, by running its benches at the
+crossing corners and on a second draw of mismatch samples, and by reading its netlists. D1 to
+D7 below are the faults found there. D8 to D11 come from a review of the changed plan for the
+drawn core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - ffclk rose 5.4 ns after phi_latch at slow and 6.2 ns at ss 1.08 V 85 C, so at
+       20 MS/s hit still held the previous decision when read (three errors at slow), and at
+       ss 85 C the edge came after the 20 MS/s strobe had fallen.
+     - high
+     - A shorter flip-flop clock delay, after the latch has decided and before the 20 MS/s
+       strobe falls.
+     - ``hit_timing`` bench (rows decided_to_clock and clock_to_strobe_fall, 0.5 ns at every
+       CI corner), run at the crossings by ``make crossings``. ``overload20`` bench (row
+       decisions_20msps, stretch).
+   * - D2
+     - After power-down the buffer waits for vbn, latp and latn sit level, q and qb both stay
+       high and the flip-flop stores a hit: three wrong decisions at tt and at slow.
+     - high
+     - The flip-flop's D is q AND NOT qb in one sg13g2 cell, so an undecided latch reads as
+       no hit.
+     - ``wake`` bench (rows on hits while pd is high and wrong decisions once settled).
+   * - D3
+     - A range change moved idac by 55 mV with a 400 ns time constant, and the first coarse
+       cycle read 3.4 mV against 8.3 mV settled.
+     - medium
+     - Mended in the bias block where a small change did it, and the rest is measured and
+       waited out by the calibration logic.
+     - ``wake`` bench (range settling rows, in cycles at 20 MS/s).
+   * - D4
+     - The latch tail had 0.10 to 0.14 V across it against a vdsat of 0.148 V at slow, and
+       carried 10.7 uA instead of 16 at ss 85 C, which slowed the decision.
+     - low
+     - More headroom for the tail.
+     - ``hit_timing`` bench margins at every CI corner and at the crossings.
+   * - D5
+     - The noise bench divided the voltage across each pair by the stage gain, while the
+       held charge reaches the input through the gain to the floating plate, so the C2 term
+       read about 18 % low and fast rose from 228 to about 234 uV.
+     - medium
+     - The bench refers the floating plate's noise less the divider times the output's,
+       through the gain to the plate. A 46 fF capacitor across A1's outputs narrows A1's
+       calibrate bandwidth.
+     - ``noise`` bench (row input_noise at every CI corner, project row input_noise_low_supply
+       at ff 1.08 V 85 C). The stand-in case noise_known checks the divider.
+   * - D6
+     - One offset run cost about 85 CPU-s against 40 planned, 120 of CI's 157 CPU-minutes.
+     - medium
+     - The offset bench interpolates the trip point from two cycles at +-0.5 mV and confirms
+       it 10 uV either side, five cycles in all, with bisection only on a miss. The threshold
+       and supply benches are shorter.
+     - CI run time in the README. Stand-in cases offset_known and offset_confirmed.
+   * - D7
+     - A 20 mV overload moves the next decision by about 0.37 mV at slow at 20 MS/s, because
+       C2 is 8 to 10 mV from final after a 22 ns calibrate.
+     - low
+     - Recorded in the design notes. Mended only if the stretch row fails for it.
+     - ``overload20`` bench (row decisions_20msps, stretch).
+   * - D8
+     - After power-down idac floats up and the DAC current stays near zero for microseconds,
+       so a search started after a short wait ends 4 to 14 LSB off without raising
+       cal_saturated.
+     - high
+     - idac is held near its level during pd, the wake bench reads the DAC's differential
+       current until it is within 1 % of final, and the calibration logic waits that long.
+     - ``wake`` bench (pd settling row, in cycles at 20 MS/s).
+   * - D9
+     - Narrowing A1's calibrate bandwidth for noise would use the settling margin, and no
+       bench moved C1 by the 130 mV that two pixels 40 mV apart give.
+     - high
+     - A1's calibrate time constant stays at 8 ns or less at slow. The settling bench steps
+       the pixel reset level from -20 to +20 mV, and the threshold bench alternates it every
+       cycle.
+     - ``settling`` bench (rows calibrate_settling and a1_time_constant), ``threshold`` bench
+       (row fine_threshold).
+   * - D10
+     - The stated hit window ended 4 ns after the next rise, while the clock at fast changes
+       hit about 2.2 ns after it.
+     - medium
+     - hit is valid from 5 ns after a rise of phi_latch to 1.5 ns after the next, and the
+       function bench reads it at both ends.
+     - ``function`` bench (rows function_typical and function), also at ff 1.32 V -20 C by
+       ``make crossings``.
+   * - D11
+     - The CI budget assumed that extraction costs nothing.
+     - medium
+     - The extracted core's cost per simulated cycle is measured and every bench is budgeted
+       from it.
+     - CI run time and cost per cycle in the README.
