@@ -151,3 +151,73 @@ Departures from the plan
   "about 100". The residual offset still has room at fast.
 - The clocks block with the flip-flop draws about 10 uA at tt against its 8 uA line. The
   delay chains for the equalizer and the flip-flop clock take half of it.
+
+Noise estimate referred the held charge wrongly
+-----------------------------------------------
+
+The noise bench divided the noise across each coupling pair by the gain to the stage output.
+In amplify the held charge sits on the floating plate, which the stage output reaches only
+through the divider from output to plate (0.86, 0.61, 0.76 and 0.81 at fast), while the switch
+noise frozen on the plate reaches the next stage whole.
+
+- Cause: the switch part of the held noise was scaled by the divider, so the C2 term read about
+  18 % low (52.2 against 61.5 uV at fast).
+- Fix: the bench measures the dividers in amplify, probes the plate's noise less the divider
+  times the output's, and refers it through the gain to the plate. The stand-in case
+  noise_known sets dividers of 0.9 to 0.6 and checks the C2 term against its known value.
+
+Noise margin
+------------
+
+With the corrected bench the first cut's estimate at fast was 234 uV. Every figure here is from
+the schematic, ``signoff sim signoff/sinzero.toml noise --corner fast`` (and ``--at
+vdd=1.08`` for the crossing), before the drawn core and before the changes to the clocks,
+latch and bias blocks of the same work.
+
+- A 46 fF capacitor across A1's outputs (CA) narrows A1's calibrate bandwidth. The estimate
+  fell to 211.5 uV at fast (amplify 122, C1 159, C2 62 uV) and 226.8 uV at ff 1.08 V 85 C. A1's
+  time constant at slow, from the settling bench's C1 error after a 20 mV overload, rose from
+  5.2 to 7.3 ns.
+- 60 fF gave 200.5 uV at fast (with the old referral) but 8.1 ns at slow, over the 8 ns that
+  extraction must still leave room for, so 46 fF stands.
+- Holding idac at vdda in a copy of the deck, which turns the DAC off, lowered the C1 term from
+  163 to 142 uV, so the DAC gives about 80 uV of it. A 1 uF capacitor on idac changed nothing,
+  because the gate line's noise is common mode at the equal calibrate split. The noise comes
+  from the cells and their steering.
+- Degenerating the cells would need about 0.3 Mohm on the largest group and 22 Mohm on the
+  quarter cell for a 0.15 V drop, which rppd cannot give in a sensible area. DAC cells of
+  L = 10 um instead of 5 um raised the C1 term to 174 uV.
+
+The aim of 200 uV is not reached. The best estimate is 211.5 uV at fast and 226.8 uV at
+ff 1.08 V 85 C, inside the specification's 250 uV.
+
+Pixel reset step in calibrate
+-----------------------------
+
+The settling bench now steps the pixel's reset level from -20 to +20 mV between its two
+cycles, so C1 moves by about 130 mV in the calibrate that is measured. At slow the worst pair
+became C2, at 1.17 % against 0.47 % without the step (schematic with CA). A1's output settles
+with its narrowed time constant, and the tail of that settling reaches A2 through C1 and the
+reset switches. The row holds 2 %, so the step stays in the bench.
+
+Offset run time
+---------------
+
+The offset bench was twelve cycles of bisection. It now interpolates the trip point from the
+latch's input levels in two cycles at +0.5 and -0.5 mV, where the chain is still nearly
+linear, and confirms it with one cycle 10 uV below and one 10 uV above, five cycles in all.
+A miss falls back to bisection of what the decisions leave, down to 20 uV. At tt with nominal
+matching the estimate was confirmed at once, 27 CPU-s against 64 before
+(``signoff sim signoff/sinzero.toml offset --corner tt --samples 0``, schematic). A bracket of
++-2 mV would put the fourth stage in saturation, where interpolation says nothing.
+
+The threshold bench is shorter too: seven bisection steps (31 uV) instead of nine, and the
+three pixel offsets share 21 cycles, 28 cycles in all against 33. It took 146 CPU-s at slow.
+The supply bench averages ten cycles from 0.5 us and stops at 1.5 us, and read 100.65 uA at
+tt against 100.7 uA from the 3 us run.
+
+We tried to shorten the DAC bench by measuring each bit and both ends of each range (18
+operating points instead of 130) and summing bit weights for the other codes. At tt the
+summed code 63 differed from the measured one by 0.38 LSB, because A1's trip is read through
+one linear gain at inputs up to 23.5 mV in coarse range, so the sum did not stand for the
+codes. The bench still measures every code.
