@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH   ?= function
 CORNER  ?= tt
 
-.PHONY: sim check-tools unit signoff test lock clean
+.PHONY: sim check-tools unit signoff test lock crossings clean
 
 sim: check-tools
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
@@ -25,6 +25,16 @@ signoff: check-tools
 	done; exit $$status
 
 test: unit signoff
+
+# Outside CI: each block's shortest bench at the corners that the specification's ranges allow
+CROSSINGS := signoff/crossings/crossings.toml
+crossings: check-tools
+	-$(SIGNOFF) sim $(CROSSINGS) function overload settling noise hit_timing wake --samples 0 \
+	  --corner ss_hot,ff_low_hot,ff_low_cold,tt_wcs,tt_bcs --out build/crossings/blocks
+	-$(SIGNOFF) sim $(CROSSINGS) threshold --corner ss_hot,ff_cold,ff_low_cold --out build/crossings/threshold
+	-$(SIGNOFF) sim $(CROSSINGS) function hit_timing --corner ff_cold --out build/crossings/clocks
+	tclsh scripts/crossings.tcl > build/crossings/crossings.md
+	cp build/crossings/crossings.md doc/crossings.md
 
 lock:
 	$(SIGNOFF) lock
