@@ -40,22 +40,23 @@ let drawn[1] = @n.xdut.xlatch.xinn.nsg13_lv_pmos[delvto]
 let drawn[2] = @n.xdut.xbuffer.xm1.nsg13_lv_nmos[delvto]
 let drawn[3] = @n.xdut.xbuffer.xm2.nsg13_lv_nmos[delvto]
 
-* Cycle 0 warms the reset levels up from the operating point. Cycles 1 and 2 at +0.5 and
-* -0.5 mV give the trip point by interpolating the latch's input levels, where the chain is
-* still nearly linear, and cycles 3 and 4 confirm it 10 uV below and above. A miss falls back
-* to bisection of the bracket that the decisions leave, down to 20 uV.
+* Cycles 0 and 1 at -0.5 and +0.5 mV give the trip point by interpolating the latch's input
+* levels, where the chain is still nearly linear, and cycles 2 and 3 confirm it 10 uV below
+* and above. The latch's own offset is not in that estimate, so a miss is common, and falls
+* back to bisection of the bracket that the decisions leave, down to 20 uV. The operating point
+* is the calibrate state, so cycle 0 needs no warm-up before it.
 while done eq 0
   let trial = -bracket
   if k eq 1
     let trial = bracket
   end
-  if k eq 3
+  if k eq 2
     let trial = analog - check
   end
-  if k eq 4
+  if k eq 3
     let trial = analog + check
   end
-  if k gt 4
+  if k gt 3
     let trial = (low + high)/2
   end
   let start = k*cycle
@@ -81,11 +82,11 @@ while done eq 0
   meas tran latch_p find v(xdut.latp) at=$&t_strobe
   meas tran latch_n find v(xdut.latn) at=$&t_strobe
   let decided = hit_level gt supply_level/2
-  if (k eq 1) or (k eq 2)
-    let decisions[2 - k] = decided
-    let levels[2 - k] = latch_p - latch_n
+  if k lt 2
+    let decisions[k] = decided
+    let levels[k] = latch_p - latch_n
   end
-  if k eq 2
+  if k eq 1
     let gain = (levels[1] - levels[0])/(2*bracket)
     let analog = -bracket - levels[0]/gain
     if (decisions[0] eq 1) and (decisions[1] eq 1)
@@ -104,7 +105,7 @@ while done eq 0
       let analog = (low + high)/2
     end
   end
-  if k gt 2
+  if k gt 1
     if decided and (trial lt high)
       let high = trial
     end
@@ -112,11 +113,11 @@ while done eq 0
       let low = trial
     end
   end
-  if k eq 4
+  if k eq 3
     let confirmed = (high - low) le (2*check + 1e-9)
   end
   let k = k + 1
-  if (k gt 4) and ((high - low) le (resolution_wanted + 1e-9))
+  if (k gt 3) and ((high - low) le (resolution_wanted + 1e-9))
     let done = 1
   end
   if (done eq 0) and (k ge cycles_most)

@@ -204,12 +204,19 @@ Offset run time
 ---------------
 
 The offset bench was twelve cycles of bisection. It now interpolates the trip point from the
-latch's input levels in two cycles at +0.5 and -0.5 mV, where the chain is still nearly
-linear, and confirms it with one cycle 10 uV below and one 10 uV above, five cycles in all.
-A miss falls back to bisection of what the decisions leave, down to 20 uV. At tt with nominal
-matching the estimate was confirmed at once, 27 CPU-s against 64 before
-(``signoff sim signoff/sinzero.toml offset --corner tt --samples 0``, schematic). A bracket of
-+-2 mV would put the fourth stage in saturation, where interpolation says nothing.
+latch's input levels in two cycles at -0.5 and +0.5 mV, where the chain is still nearly
+linear, and confirms it with one cycle 10 uV below and one 10 uV above, four cycles in all.
+The first cycle needs no warm-up, because the operating point is the calibrate state. A miss
+falls back to bisection of what the decisions leave, down to 20 uV. A bracket of +-2 mV would
+put the fourth stage in saturation, where interpolation says nothing.
+
+- At tt with nominal matching the estimate was confirmed at once, 27 CPU-s for five cycles
+  against 64 before (``signoff sim signoff/sinzero.toml offset --corner tt --samples 0``,
+  schematic, before the warm-up cycle was dropped).
+- With mismatch the estimate misses, because it finds where the latch's inputs balance and
+  not where the latch, with its own offset, decides. Four samples at fast missed by up to
+  0.17 mV and took nine cycles, 49 CPU-s each, and gave the same residuals within their
+  resolution as the twelve-cycle version (``--corner fast --samples 4``, sigma 0.128 mV).
 
 The threshold bench is shorter too: seven bisection steps (31 uV) instead of nine, and the
 three pixel offsets share 21 cycles, 28 cycles in all against 33. It took 146 CPU-s at slow.

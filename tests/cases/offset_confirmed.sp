@@ -1,7 +1,7 @@
 Offset trip point on a linear stand-in, found by interpolation and confirmed
 * expect residual_mv 0.237 0.0001
 * expect confirmed 1 0
-* expect cycles 5 0
+* expect cycles 4 0
 * expect resolution_uv 20 0.01
 * expect chain_gain 120 0.5
 .include standin.spice
