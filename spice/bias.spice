@@ -23,8 +23,8 @@ XR3 headroom vss vss rppd w=0.5u l=350u  ; 182 kohm, 0.25 V of tail headroom fro
 
 * BUFFER REPLICA
 XM11 bufferlevel vbp vdda vdda sg13_lv_pmos w=1u l=1u  ; 1 uA
-XM12 bufferlevel bufferlevel follower vss sg13_lv_nmos w=0.75u l=0.5u  ; buffer follower density at 0.75 uA
-XR4 follower headroom vss rppd w=0.5u l=485u  ; 252 kohm, raises the follower to the 0.42 V buffer output level
+XM12 bufferlevel bufferlevel follower vss sg13_lv_nmos w=2u l=0.5u  ; below the buffer follower density, so vcmb and the latch inputs sit lower
+XR4 follower headroom vss rppd w=0.5u l=50u  ; 26 kohm, raises the follower to the 0.27 V buffer output level
 
 * LEVEL SHIFTS
 * Each takes about 0.29 uA of its replica branch, so the diode and its follower run at one density.

@@ -46,18 +46,14 @@ xstrobeb strobeb phi_latch ffrstb vddd vss sg13g2_nand2_2  ; latch reset and tai
 xstrobe strobe strobeb vddd vss sg13g2_inv_2
 
 * FLIP-FLOP CLOCK
-* Ten long-channel delay cells and a short one give about 3.1 ns at fast and
-* 4.6 ns at slow.
+* Six long-channel delay cells and a short one put the edge after the latch has
+* decided and before the 20 MS/s strobe ends, at every corner and crossing.
 xffd1 ff_d1 phi_latch vddd vss sg13g2_dlygate4sd3_1  ; 0.29 to 0.43 ns rising each
 xffd2 ff_d2 ff_d1 vddd vss sg13g2_dlygate4sd3_1
 xffd3 ff_d3 ff_d2 vddd vss sg13g2_dlygate4sd3_1
 xffd4 ff_d4 ff_d3 vddd vss sg13g2_dlygate4sd3_1
 xffd5 ff_d5 ff_d4 vddd vss sg13g2_dlygate4sd3_1
 xffd6 ff_d6 ff_d5 vddd vss sg13g2_dlygate4sd3_1
-xffd7 ff_d7 ff_d6 vddd vss sg13g2_dlygate4sd3_1
-xffd8 ff_d8 ff_d7 vddd vss sg13g2_dlygate4sd3_1
-xffd9 ff_d9 ff_d8 vddd vss sg13g2_dlygate4sd3_1
-xffd10 ff_d10 ff_d9 vddd vss sg13g2_dlygate4sd3_1
-xffclk ffclk ff_d10 vddd vss sg13g2_dlygate4sd1_1  ; one flip-flop clock pin
+xffclk ffclk ff_d6 vddd vss sg13g2_dlygate4sd1_1  ; one flip-flop clock pin
 
 .ends clocks
