@@ -16,6 +16,15 @@ let inputs[6] = 12m
 let inputs[7] = 4m
 compose wanted values 1 0 1 0 1 0 1 0
 
+* READS AT BOTH ENDS OF THE HIT WINDOW
+* Each case runs a second cycle with its partner's input, so the opposite decision, and
+* hit must still hold the first decision 1.5 ns after the second strobe rises.
+let strobe = @vlat_src[pulse]
+let cycle = strobe[6]
+let early_read = strobe[2] + 5n
+let late_read = strobe[2] + cycle + 1.5n
+let stop = late_read + 0.5n
+
 let errors = 0
 let decided = 0
 let expected = 0
@@ -24,17 +33,22 @@ while k < length(codes)
   let c = codes[k]
   let r = ranges[k]
   let s = inputs[k]
+  let partner = k + 1 - 2*(k - 2*floor(k/2))
+  let opposite = inputs[partner]
   alterparam code = $&c
   alterparam rng = $&r
   alterparam sig1 = $&s
+  alterparam sig2 = $&opposite
   reset
-  tran 1n 99.5n
-  meas tran hit_level find v(hit) at=99n
-  meas tran supply_level find v(vddd) at=99n
-  let decided = hit_level gt supply_level/2
+  tran 1n $&stop
+  meas tran early_level find v(hit) at=$&early_read
+  meas tran late_level find v(hit) at=$&late_read
+  meas tran supply_level find v(vddd) at=$&late_read
+  let early = early_level gt supply_level/2
+  let late = late_level gt supply_level/2
   let expected = wanted[k]
-  let errors = errors + (decided ne expected)
-  echo "case $&k: code $&c range $&r input $&s V, hit $&decided, wanted $&expected"
+  let errors = errors + (early ne expected) + (late ne expected)
+  echo "case $&k: code $&c range $&r input $&s V, hit $&early then $&late, wanted $&expected"
   let k = k + 1
 end
 

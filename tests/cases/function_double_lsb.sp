@@ -1,5 +1,5 @@
 Function cases on a stand-in whose LSB is twice too large
-* expect errors 3 0
+* expect errors 6 0
 .include standin.spice
 .include ../../benches/fixture.inc
 .include ../../benches/drive.inc

@@ -1,5 +1,5 @@
 Function cases on a stand-in whose decision is inverted
-* expect errors 8 0
+* expect errors 16 0
 .include standin.spice
 .include ../../benches/fixture.inc
 .include ../../benches/drive.inc

@@ -17,8 +17,31 @@ Bcode code vss V = w0*(v(code0) > 0.5*v(vddd) ? 1 : 0) + w1*(v(code1) > 0.5*v(vd
 Bthreshold threshold vss V = (v(code) - 16 - cal_step*(v(cal) > 0.5*v(vddd) ? 1 : 0))
 + * lsb * (v(range) > 0.5*v(vddd) ? range_ratio : 1) + residual + pixel_leak*v(held)
 
-* OUTPUTS
-Bhit hit vss V = v(vddd) * (polarity*(v(signal) - v(threshold)) > 0 ? 1 : 0)
+* LATCH AND FLIP-FLOP
+* The latch takes the decision while phi_latch is high and the flip-flop clock is still
+* low, and hit copies it while the clock is high. The winning latch output falls, and the
+* strobe ends, one decision delay after each edge of phi_latch.
+Bdecision decision vss V = v(vddd) * (polarity*(v(signal) - v(threshold)) > 0 ? 1 : 0)
+Tclock phi_latch vss ffclk vss z0=1meg td={clock_delay}
+Rclock ffclk vss 1meg
+Tone phi_latch vss late_one vss z0=1meg td={decision_delay_one}
+Rone late_one vss 1meg
+Tzero phi_latch vss late_zero vss z0=1meg td={decision_delay_zero}
+Rzero late_zero vss 1meg
+Btrack track vss V = (v(phi_latch) > 0.5*v(vddd) && v(ffclk) < 0.5*v(vddd)) ? 1 : 0
+Slatch decision latched track vss hold_switch
+Clatched latched vss 1p
+Rlatched latched vss 1e12
+Blatch latch vss V = v(latched)
+Sflop latch flop ffclk vss hold_switch
+Cflop flop vss 1p
+Rflop flop vss 1e12
+Bhit hit vss V = v(vddd) * (v(flop) > 0.5*v(vddd) ? 1 : 0)
+Bq q vss V = v(vddd) * (v(latched) < 0.5*v(vddd) && v(late_zero) > 0.5*v(vddd) ? 0 : 1)
+Bqb qb vss V = v(vddd) * (v(latched) > 0.5*v(vddd) && v(late_one) > 0.5*v(vddd) ? 0 : 1)
+Bstrobeb strobeb vss V = v(vddd) - (v(latched) > 0.5*v(vddd) ? v(late_one) : v(late_zero))
+
+* ANALOG OUTPUTS
 Blatp latp_source vss V = 0.45 + 0.5*chain_gain*(v(signal) - v(threshold) - analog_shift)
 Blatn latn_source vss V = 0.45 - 0.5*chain_gain*(v(signal) - v(threshold) - analog_shift)
 Rlatp latp_source latp 1k
@@ -81,3 +104,4 @@ Xinn vss vss vss vss sg13_lv_pmos w=1u l=1u
 .param w0=1 w1=2 w2=4 w3=8 w4=16 w5=32
 .param lsb=0.125m range_ratio=4 cal_step=0.5 residual=0 pixel_leak=0
 .param polarity=1 chain_gain=120 analog_shift=0
+.param clock_delay=2.5n decision_delay_one=1n decision_delay_zero=1n

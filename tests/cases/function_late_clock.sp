@@ -1,0 +1,10 @@
+Function cases on a stand-in whose flip-flop is clocked 6 ns after phi_latch
+* expect errors 4 0
+.include standin.spice
+.include ../../benches/fixture.inc
+.include ../../benches/drive.inc
+.param tcyc=100n tper=100n tcal=45n tamp=48n tlat=88n tend=98n vcmi=0.7
+.param code=16 rng=0 calbit=0 pixoff=0 sig1=0 sig2=0 per1=1 per2=1
+.param clock_delay=6n
+.include ../../benches/function_cases.inc
+.end
