@@ -23,7 +23,7 @@ XR3 headroom vss vss rppd w=0.5u l=350u  ; 182 kohm, 0.25 V of tail headroom fro
 
 * BUFFER REPLICA
 XM11 bufferlevel vbp vdda vdda sg13_lv_pmos w=1u l=1u  ; 1 uA
-XM12 bufferlevel bufferlevel follower vss sg13_lv_nmos w=2u l=0.5u  ; below the buffer follower density, so vcmb and the latch inputs sit lower
+XM12 bufferlevel bufferlevel follower vss sg13_lv_nmos w=2u l=0.5u  ; 0.37 uA per um against the buffer follower density of 1, so vcmb sits lower for the latch tail
 XR4 follower headroom vss rppd w=0.5u l=50u  ; 26 kohm, raises the follower to the 0.27 V buffer output level
 
 * LEVEL SHIFTS
