@@ -122,7 +122,7 @@ drawn core.
      - high
      - A shorter flip-flop clock delay, after the latch has decided and before the 20 MS/s
        strobe falls.
-     - ``hit_timing`` bench (rows decided_to_clock and clock_to_strobe_fall, 0.5 ns at every
+     - ``hit_timing`` bench (rows hit_decide_margin and hit_reset_margin, 0.5 ns at every
        CI corner), run at the crossings by ``make crossings``. ``overload20`` bench (row
        decisions_20msps, stretch).
    * - D2
