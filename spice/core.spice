@@ -11,9 +11,11 @@ XS2 vdda vss x2p x2n vcm s sb e eb reset_switch
 
 * SECOND STAGE
 * The pole capacitor sits on A2's outputs, where the coupling pairs float during amplify, and C2 is
-* halved to keep calibrate settling. Its kT/C is divided by the gain of A1 and A2.
+* halved to keep calibrate settling. Its kT/C is divided by the gain of A1 and A2. CF also slows
+* A2 in calibrate, where a 40 mV step of the pixel reset level reaches A2 through C1 while A1
+* settles, so it is half of the first cut's 46 fF now that CA narrows the amplify band as well.
 XA2 vdda vss x2p x2n a2p a2n vbn gain_stage
-XCF a2p a2n cap_cmim w=5.5u l=5.5u  ; 46 fF across the outputs, amplify pole near 5 ns at tt
+XCF a2p a2n cap_cmim w=3.9u l=3.9u  ; 23 fF across the outputs, sets the amplify pole with CA
 XC2P x3p a2p cap_cmim w=5.7u l=5.7u  ; 50 fF
 XC2N x3n a2n cap_cmim w=5.7u l=5.7u  ; 50 fF
 XS3 vdda vss x3p x3n vcm s sb e eb reset_switch
