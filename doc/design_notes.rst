@@ -228,3 +228,73 @@ operating points instead of 130) and summing bit weights for the other codes. At
 summed code 63 differed from the measured one by 0.38 LSB, because A1's trip is read through
 one linear gain at inputs up to 23.5 mV in coarse range, so the sum did not stand for the
 codes. The bench still measures every code.
+
+Flip-flop clock and latch headroom
+----------------------------------
+
+The flip-flop was clocked 5.4 ns after phi_latch at slow and 6.2 ns at ss 1.08 V 85 C, so at
+20 MS/s hit still held the previous decision when read. Six delay cells and one short one now
+clock it 1.6 ns after phi_latch at ff 1.32 V -20 C and 3.3 ns at ss 1.08 V 85 C. Every figure
+below is from the schematic, ``signoff sim signoff/sinzero.toml hit_timing --corner C`` (with
+``--at temp=85`` on slow and ``--at temp=-20`` on fast for the crossings).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Decision (ns)
+     - ffclk (ns)
+     - Decided to clock (ns)
+     - Clock to strobe fall at 20 MS/s (ns)
+   * - tt
+     - 0.98 to 1.01
+     - 2.20
+     - 1.19
+     - 2.81
+   * - slow
+     - 1.01
+     - 2.88
+     - 1.87
+     - 2.16
+   * - fast
+     - 1.06 to 1.13
+     - 1.89
+     - 0.76
+     - 3.09
+   * - ss 1.08 V 85 C
+     - 1.23 to 1.29
+     - 3.32
+     - 2.03
+     - 1.72
+   * - ff 1.32 V -20 C
+     - 0.80 to 0.91
+     - 1.56
+     - 0.65
+     - 3.43
+
+The stretch row decisions_20msps then read 0 errors at every CI corner, against 3 at slow
+before.
+
+The latch tail had 0.10 V across it against a vdsat of 0.148 V at slow.
+
+- Lowering vcmb with the buffer replica's resistor alone gained only 35 mV at slow, because the
+  tail drew more current as it left triode.
+- A wider latch pair (8 um) gained headroom but slowed the decision to 1.23 ns at slow and
+  1.56 ns at ss 85 C, so it was taken out.
+- The buffer replica's follower was widened from 0.75 to 2 um and its resistor cut to 26 kohm.
+  vcmb is now 0.66 V at slow (0.9 V in the first plan), the latch inputs sit at 0.39 V at the
+  strobe, and the tail has 0.188 V against 0.148 V at slow. At ss 85 C it still has 0.180 V
+  against 0.190 V.
+- The buffer's current sinks pay for it. At ff 1.32 V -20 C they reach vdsat at the strobe
+  edge with 1.5 mV overdrive (-3 mV at the kick, +7 mV just before). Under 20 mV overloads
+  they were in triode before the change as well. A 3 um follower gave the full 0.1 V but put
+  the sinks at vdsat there, so 2 um was kept.
+
+The chain's common mode rises during amplify (corep from 0.76 to 0.89 V at slow and 20 MS/s),
+which lifts the latch inputs by about 0.11 V before the strobe and uses some of the tail's
+headroom.
+
+After the fix a 20 mV overload moves the next decision at 20 MS/s by 0.40 mV (after -20 mV)
+and -0.41 mV (after +20 mV) at slow, input-referred with a chain gain of 166, which is C2's
+memory after a 22 ns calibrate. It is inside the 1.5 mV overdrive and helps the decision in
+the overload pattern, so nothing was changed for it.
