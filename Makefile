@@ -4,7 +4,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH   ?= function
 CORNER  ?= tt
 
-.PHONY: sim check-tools unit signoff test lock clean
+MAGICRC  = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: sim check-tools unit signoff test lock clean layout layout-png
 
 sim: check-tools
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
@@ -24,7 +26,18 @@ signoff: check-tools
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 
-test: unit signoff
+test: unit layout signoff
+
+# CORE LAYOUT
+# Magic runs in an empty folder, so it never picks up a stale generated cell.
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.tcl layout/extblock.py
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl > magic.log 2>&1 < /dev/null
+	@if grep -q "^Error" build/layout/magic.log || ! test -s build/layout/core.gds; then \
+	  grep "^Error" build/layout/magic.log; echo "error: magic did not write the core"; rm -f build/layout/core.gds; exit 1; fi
+	klayout -zz -r layout/extblock.py -rd gds=build/layout/core.gds
 
 lock:
 	$(SIGNOFF) lock

@@ -2,8 +2,16 @@
 
 * FIRST STAGE
 XA1 vdda vss inp inn a1p a1n vbn vbp input_stage
-XC1P x2p a1p cap_cmim w=11.5u l=11.5u  ; 200 fF for kT/C
-XC1N x2n a1n cap_cmim w=11.5u l=11.5u  ; 200 fF for kT/C
+* Each coupling capacitor is drawn as equal units in common centroid. The unit side keeps the
+* total, perimeter included, within 0.2 % of the single plate it replaces.
+XC1P1 x2p a1p cap_cmim w=5.63u l=5.63u  ; 200 fF for kT/C in four units
+XC1P2 x2p a1p cap_cmim w=5.63u l=5.63u  ; 200 fF for kT/C in four units
+XC1P3 x2p a1p cap_cmim w=5.63u l=5.63u  ; 200 fF for kT/C in four units
+XC1P4 x2p a1p cap_cmim w=5.63u l=5.63u  ; 200 fF for kT/C in four units
+XC1N1 x2n a1n cap_cmim w=5.63u l=5.63u  ; 200 fF for kT/C in four units
+XC1N2 x2n a1n cap_cmim w=5.63u l=5.63u  ; 200 fF for kT/C in four units
+XC1N3 x2n a1n cap_cmim w=5.63u l=5.63u  ; 200 fF for kT/C in four units
+XC1N4 x2n a1n cap_cmim w=5.63u l=5.63u  ; 200 fF for kT/C in four units
 * A1's calibrate bandwidth sets the noise that C1 stores. This capacitor narrows it to a time
 * constant near 7.3 ns at slow, inside the 8 ns that calibrate settling allows after extraction.
 XCA a1p a1n cap_cmim w=5.5u l=5.5u  ; 46 fF across the outputs
@@ -14,20 +22,26 @@ XS2 vdda vss x2p x2n vcm s sb e eb reset_switch
 * halved to keep calibrate settling. Its kT/C is divided by the gain of A1 and A2.
 XA2 vdda vss x2p x2n a2p a2n vbn gain_stage
 XCF a2p a2n cap_cmim w=5.5u l=5.5u  ; 46 fF across the outputs, amplify pole near 5 ns at tt
-XC2P x3p a2p cap_cmim w=5.7u l=5.7u  ; 50 fF
-XC2N x3n a2n cap_cmim w=5.7u l=5.7u  ; 50 fF
+XC2P1 x3p a2p cap_cmim w=3.96u l=3.96u  ; 50 fF in two units
+XC2P2 x3p a2p cap_cmim w=3.96u l=3.96u  ; 50 fF in two units
+XC2N1 x3n a2n cap_cmim w=3.96u l=3.96u  ; 50 fF in two units
+XC2N2 x3n a2n cap_cmim w=3.96u l=3.96u  ; 50 fF in two units
 XS3 vdda vss x3p x3n vcm s sb e eb reset_switch
 
 * THIRD STAGE
 XA3 vdda vss x3p x3n a3p a3n vbn gain_stage
-XC3P x4p a3p cap_cmim w=8.1u l=8.1u  ; 100 fF
-XC3N x4n a3n cap_cmim w=8.1u l=8.1u  ; 100 fF
+XC3P1 x4p a3p cap_cmim w=5.66u l=5.66u  ; 100 fF in two units
+XC3P2 x4p a3p cap_cmim w=5.66u l=5.66u  ; 100 fF in two units
+XC3N1 x4n a3n cap_cmim w=5.66u l=5.66u  ; 100 fF in two units
+XC3N2 x4n a3n cap_cmim w=5.66u l=5.66u  ; 100 fF in two units
 XS4 vdda vss x4p x4n vcm s sb e eb reset_switch
 
 * FOURTH STAGE
 XA4 vdda vss x4p x4n a4p a4n vbn gain_stage
-XC4P outp a4p cap_cmim w=8.1u l=8.1u  ; 100 fF
-XC4N outn a4n cap_cmim w=8.1u l=8.1u  ; 100 fF
+XC4P1 outp a4p cap_cmim w=5.66u l=5.66u  ; 100 fF in two units
+XC4P2 outp a4p cap_cmim w=5.66u l=5.66u  ; 100 fF in two units
+XC4N1 outn a4n cap_cmim w=5.66u l=5.66u  ; 100 fF in two units
+XC4N2 outn a4n cap_cmim w=5.66u l=5.66u  ; 100 fF in two units
 XS5 vdda vss outp outn vcmb s sb e eb reset_switch
 
 * WIRE LOADS
