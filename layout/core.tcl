@@ -46,7 +46,7 @@ proc via2_at {x y} {
 
 proc via3_at {x y} {
     paint_box metal3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    paint_box metal4 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    paint_box metal4 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
     paint_box via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
@@ -100,7 +100,7 @@ proc place_device {type x y params} {
 # Group "well" puts the device inside the row's nwell ring.
 
 proc mos {type w l fingers drain gate source {group ""}} {
-    return [list $type [list w $w l $l nf $fingers m 1 botc 0] [list $drain $gate $source] $group]
+    return [list $type [list w $w l $l nf $fingers m 1 botc 0 viagate 0] [list $drain $gate $source] $group]
 }
 
 proc res {l top bottom} {
@@ -297,7 +297,7 @@ proc region {name x0 y0 rows} {
             set ring_y2 [expr {$top + 0.8}]
             box [snap [expr {$well_x1 - 0.8}]]um [snap $ring_y1]um [snap [expr {$well_x2 + 0.8}]]um [snap $ring_y2]um
             sg13g2::nwell_draw
-            set ring_x [snap [expr {$well_x1 - 0.5}]]
+            set ring_x [snap [expr {$well_x1 - 0.8}]]
             set right [expr {max($right, $well_x2 + 2.5)}]
             lappend requests [list $channel down vdda $ring_x $ring_y1 ring]
             set top [expr {$top + 1.4}]
@@ -322,35 +322,46 @@ proc region {name x0 y0 rows} {
             via3_at $x $ty
         } else {
             if {$kind eq "ring"} { via1_at $x $ystart }
-            paint_box metal2 [expr {$x - 0.1}] [expr {min($ystart, $ty)}] [expr {$x + 0.1}] [expr {max($ystart, $ty)}]
+
+            # Gate contacts carry no Metal2 of their own, because a gate pad of the
+            # generator's sits too close to the drain and source strips of a narrow device.
+            if {$kind eq "gate"} {
+                paint_box metal1 [expr {$x - 0.15}] $ystart [expr {$x + 0.15}] [expr {$ystart + 0.6}]
+                set ystart [expr {$ystart + 0.45}]
+                via1_at $x $ystart
+            }
+            paint_box metal2 [expr {$x - 0.15}] [expr {min($ystart, $ty)}] [expr {$x + 0.15}] [expr {max($ystart, $ty)}]
             via2_at $x $ty
         }
     }
 
     # tracks and risers
     foreach net $region_nets {
+        set keys [array names track "*,$net"]
+        set local [expr {[lsearch $global_nets $net] < 0 && [lsearch $signal_nets $net] < 0}]
+        set alone [expr {$local && [llength $keys] == 1}]
         set low {}
         set high {}
-        foreach key [array names track "*,$net"] {
+        foreach key $keys {
             set ty $track($key)
-            set xs [concat $points($key) $riser($net)]
+            set xs [expr {$alone ? $points($key) : [concat $points($key) $riser($net)]}]
             paint_box metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {$ty - 0.15}] \
                 [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$ty + 0.15}]
+            if {$alone} { continue }
             via3_at $riser($net) $ty
             if {$low eq "" || $ty < $low} { set low $ty }
             if {$high eq "" || $ty > $high} { set high $ty }
         }
-        lappend risers [list $net $riser($net) $low $high]
+        if {!$alone} { lappend risers [list $net $riser($net) $low $high] }
     }
 
     # substrate ring to vss
     set ring_x2 [expr {$right + 0.5}]
     box [snap $x0]um [snap $y0]um [snap $ring_x2]um [snap $y_top]um
     sg13g2::subconn_guard_draw
-    set tap_x [expr {$x0 + 0.05}]
     via1_at [expr {$ring_x2 - 1.0}] $y0
     set vss_y [global_track_y vss]
-    paint_box metal2 [expr {$ring_x2 - 1.1}] $vss_y [expr {$ring_x2 - 0.9}] $y0
+    paint_box metal2 [expr {$ring_x2 - 1.15}] $vss_y [expr {$ring_x2 - 0.85}] $y0
     via2_at [expr {$ring_x2 - 1.0}] $vss_y
     global_point vss [expr {$ring_x2 - 1.0}]
 

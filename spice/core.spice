@@ -44,21 +44,4 @@ XC4N1 outn a4n cap_cmim w=5.66u l=5.66u  ; 100 fF in two units
 XC4N2 outn a4n cap_cmim w=5.66u l=5.66u  ; 100 fF in two units
 XS5 vdda vss outp outn vcmb s sb e eb reset_switch
 
-* WIRE LOADS
-XW1 a1p vss cparasitic c=5f
-XW2 a1n vss cparasitic c=5f
-XW3 x2p vss cparasitic c=3f
-XW4 x2n vss cparasitic c=3f
-XW5 a2p vss cparasitic c=5f
-XW6 a2n vss cparasitic c=5f
-XW7 x3p vss cparasitic c=3f
-XW8 x3n vss cparasitic c=3f
-XW9 a3p vss cparasitic c=5f
-XW10 a3n vss cparasitic c=5f
-XW11 x4p vss cparasitic c=3f
-XW12 x4n vss cparasitic c=3f
-XW13 a4p vss cparasitic c=5f
-XW14 a4n vss cparasitic c=5f
-XW15 outp vss cparasitic c=3f
-XW16 outn vss cparasitic c=3f
 .ends
