@@ -14,8 +14,8 @@ set c34_unit 5.66
 set pole_unit 5.5
 
 # GRID
-set pitch 0.6
-set strip_pitch 0.7
+set pitch 0.8
+set strip_pitch 1.2
 set device_gap 0.6
 set margin 0.5
 set global_nets {vdda vss vbn vbp vcm vcmb s sb e eb}
@@ -228,7 +228,47 @@ proc region {name x0 y0 rows} {
         }
     }
 
+    # Switch drives take the lowest tracks of a channel part, with a vss track above them.
+    set drives {s sb e eb}
+    foreach key [array names parts] {
+        set first {}
+        set rest {}
+        foreach net $parts($key) {
+            if {$net in $drives} { lappend first $net } elseif {$net ne "vss"} { lappend rest $net }
+        }
+        if {[llength $first] > 0 || "vss" in $parts($key)} { lappend first vss }
+        set parts($key) [concat $first $rest]
+        set shielded($key) [expr {[llength $first] > 1}]
+    }
+
+    # A channel whose two parts both carry signals gets a full-width vss track between
+    # them, which keeps a stage's output tracks off its input tracks (Miller capacitance).
+    for {set channel 0} {$channel <= $row_count} {incr channel} {
+        set up_signals [llength [lsearch -all -inline -not -regexp $parts($channel,up) {^(vss|vdda|s|sb|e|eb|vbn|vcm|vcmb)$}]]
+        set down_signals [llength [lsearch -all -inline -not -regexp $parts($channel,down) {^(vss|vdda|s|sb|e|eb|vbn|vcm|vcmb)$}]]
+        if {$up_signals > 0 && $down_signals > 0} {
+            if {[lindex $parts($channel,down) 0] ne "vss"} {
+                set parts($channel,down) [concat vss [lsearch -all -inline -not $parts($channel,down) vss]]
+            }
+            set shielded($channel,down) 1
+            if {[lsearch $region_nets vss] < 0} { lappend region_nets vss }
+        }
+    }
+
     # riser strip
+    # The switch drives take the outer columns, and a vss riser stands between them and the
+    # rest, because a drive edge beside a floating node's riser kicks the stored charge.
+    set ordered {}
+    foreach group {{s sb e eb} {vss} {vdda vbn vbp vcm vcmb}} {
+        foreach net $group {
+            if {[lsearch $region_nets $net] >= 0} { lappend ordered $net }
+        }
+    }
+    if {[lsearch $ordered vss] < 0} { lappend ordered vss }
+    foreach net $region_nets {
+        if {[lsearch $ordered $net] < 0} { lappend ordered $net }
+    }
+    set region_nets $ordered
     set strip_x [expr {$x0 + $margin}]
     set column 0
     foreach net $region_nets {
@@ -340,11 +380,18 @@ proc region {name x0 y0 rows} {
         set keys [array names track "*,$net"]
         set local [expr {[lsearch $global_nets $net] < 0 && [lsearch $signal_nets $net] < 0}]
         set alone [expr {$local && [llength $keys] == 1}]
+        if {[llength $keys] == 0} {
+            lappend risers [list $net $riser($net) [expr {$y_top - 1.0}] [expr {$y_top - 1.0}]]
+            continue
+        }
         set low {}
         set high {}
         foreach key $keys {
             set ty $track($key)
+            if {![info exists points($key)]} { set points($key) {} }
             set xs [expr {$alone ? $points($key) : [concat $points($key) $riser($net)]}]
+            set part [join [lrange [split $key ,] 0 1] ,]
+            if {$net eq "vss" && $shielded($part)} { lappend xs [expr {$right - 0.5}] }
             paint_box metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {$ty - 0.15}] \
                 [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$ty + 0.15}]
             if {$alone} { continue }
@@ -355,7 +402,9 @@ proc region {name x0 y0 rows} {
         if {!$alone} { lappend risers [list $net $riser($net) $low $high] }
     }
 
-    # substrate ring to vss
+    # substrate ring to vss, and a tap column beside the devices for the latch-up distance
+    box [snap [expr {$devices_x - 1.0}]]um [snap $y0]um [snap [expr {$devices_x - 0.7}]]um [snap $y_top]um
+    sg13g2::subconn_draw
     set ring_x2 [expr {$right + 0.5}]
     box [snap $x0]um [snap $y0]um [snap $ring_x2]um [snap $y_top]um
     sg13g2::subconn_guard_draw
@@ -540,7 +589,7 @@ foreach net [lsort -command {apply {{a b} {
     set level 0
     while {$level < [llength $level_ends] && [lindex $level_ends $level] > $a - 2.0} { incr level }
     if {$level == [llength $level_ends]} { lappend level_ends $b } else { lset level_ends $level $b }
-    set signal_y($net) [expr {$signal_base + $level * 0.8}]
+    set signal_y($net) [expr {$signal_base + $level * 1.6}]
     paint_box metal3 [expr {$a - 0.9}] [expr {$signal_y($net) - 0.15}] [expr {$b + 0.15}] [expr {$signal_y($net) + 0.15}]
 }
 

@@ -1,0 +1,59 @@
+Sinzero core chain gain in the amplify state, loaded by the buffer's followers
+* SUPPLIES AND BIAS
+* vbn comes from one diode-connected unit at the bias block's 1 uA, with the bias block's
+* 1 pF against the tails' kicks. The reset levels are the bias block's nominal replica outputs.
+Vdda vdda 0 {vdd}
+Iunit vdda vbn 1u
+XMunit vbn vbn 0 0 sg13_lv_nmos w=1u l=1u
+XCvbn vbn 0 cap_cmim w=26u l=26u
+Vcm vcm 0 0.6
+Vcmb vcmb 0 0.9
+Vbp vbp 0 {vdd-0.5}
+
+* SWITCH DRIVES
+* Calibrate ends at 45 ns in every 100 ns cycle, the equalizer 1.5 ns later, with the
+* 100 ps edges and full swing of the clocks block's standard cells.
+.param tcyc=100n
+Vs s 0 PULSE({vdd} 0 45n 100p 100p 54.8n {tcyc})
+Vsb sb 0 PULSE(0 {vdd} 45n 100p 100p 54.8n {tcyc})
+Ve e 0 PULSE({vdd} 0 46.5n 100p 100p 53.3n {tcyc})
+Veb eb 0 PULSE(0 {vdd} 46.5n 100p 100p 53.3n {tcyc})
+
+* PIXEL
+* A 0.5 mV differential step at 48 ns with 1 ns edges, positive in the first cycle and
+* negative in the second, through 2 kohm a side.
+.param vcmi=0.7 step=0.5m
+Vpix_p src_p 0 PWL(0 {vcmi} 48n {vcmi} 49n {vcmi+step/4} 97n {vcmi+step/4} 98n {vcmi}
++ 148n {vcmi} 149n {vcmi-step/4} 197n {vcmi-step/4} 198n {vcmi})
+Vpix_n src_n 0 PWL(0 {vcmi} 48n {vcmi} 49n {vcmi-step/4} 97n {vcmi-step/4} 98n {vcmi}
++ 148n {vcmi} 149n {vcmi+step/4} 197n {vcmi+step/4} 198n {vcmi})
+Rsrc_p src_p inp 2k
+Rsrc_n src_n inn 2k
+
+* CORE AND ITS LOAD
+Xcore vdda 0 inp inn vbn vbp vcm vcmb s sb e eb a1p a1n outp outn core
+XMfollow_p vdda outp latp 0 sg13_lv_nmos w=4u l=0.5u
+XMfollow_n vdda outn latn 0 sg13_lv_nmos w=4u l=0.5u
+XMsink_p latp vbn 0 0 sg13_lv_nmos w=1u l=1u m=4
+XMsink_n latn vbn 0 0 sg13_lv_nmos w=1u l=1u m=4
+
+.control
+* The step's half amplitude on each side is step/4, so the differential input is step/2 a
+* cycle and step between the two cycles. Injection at the switch edges is the same in both
+* cycles and drops out of the difference.
+save outp outn
+tran 0.1n 200n
+let out = v(outp) - v(outn)
+let out = v(outp) - v(outn)
+meas tran first_before find out at=47.5n
+meas tran first_after find out at=85n
+meas tran second_before find out at=147.5n
+meas tran second_after find out at=185n
+if (first_after eq 0) or (second_after eq 0)
+  echo "error: the output was not measured"
+  quit 1
+end
+let gain = ((first_after - first_before) - (second_after - second_before))/0.5m
+echo "chain_gain = $&gain"
+.endc
+.end
