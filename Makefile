@@ -39,6 +39,9 @@ build/layout/core.gds: layout/core.tcl layout/extblock.py
 	  grep "^Error" build/layout/magic.log; echo "error: magic did not write the core"; rm -f build/layout/core.gds; exit 1; fi
 	klayout -zz -r layout/extblock.py -rd gds=build/layout/core.gds
 
+layout-png: build/layout/core.gds
+	klayout -zz -r layout/plot.py -rd gds=build/layout/core.gds -rd png=doc/core_layout.png
+
 lock:
 	$(SIGNOFF) lock
 

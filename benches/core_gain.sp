@@ -44,7 +44,6 @@ XMsink_n latn vbn 0 0 sg13_lv_nmos w=1u l=1u m=4
 save outp outn
 tran 0.1n 200n
 let out = v(outp) - v(outn)
-let out = v(outp) - v(outn)
 meas tran first_before find out at=47.5n
 meas tran first_after find out at=85n
 meas tran second_before find out at=147.5n
