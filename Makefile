@@ -6,7 +6,7 @@ CORNER  ?= tt
 
 MAGICRC  = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: sim check-tools unit signoff test lock clean layout layout-png
+.PHONY: sim check-tools unit signoff test lock crossings clean layout layout-png
 
 sim: check-tools
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
@@ -41,6 +41,16 @@ build/layout/core.gds: layout/core.tcl layout/extblock.py
 
 layout-png: build/layout/core.gds
 	klayout -zz -r layout/plot.py -rd gds=build/layout/core.gds -rd png=doc/core_layout.png
+
+# Outside CI: each block's shortest bench at the corners that the specification's ranges allow
+CROSSINGS := signoff/crossings/crossings.toml
+crossings: check-tools
+	-$(SIGNOFF) sim $(CROSSINGS) function overload settling noise hit_timing wake --samples 0 \
+	  --corner ss_hot,ff_low_hot,ff_low_cold,tt_wcs,tt_bcs --out build/crossings/blocks
+	-$(SIGNOFF) sim $(CROSSINGS) threshold --corner ss_hot,ff_cold,ff_low_cold --out build/crossings/threshold
+	-$(SIGNOFF) sim $(CROSSINGS) function hit_timing --corner ff_cold --out build/crossings/clocks
+	tclsh scripts/crossings.tcl > build/crossings/crossings.md
+	cp build/crossings/crossings.md doc/crossings.md
 
 lock:
 	$(SIGNOFF) lock
