@@ -20,7 +20,8 @@ set device_gap 0.6
 set margin 0.5
 set global_nets {vdda vss vbn vbp vcm vcmb s sb e eb}
 set global_order {vdda vbn vcm vcmb vbp s sb e eb vss}
-set signal_nets {inp inn a1p a1n x2p x2n a2p a2n x3p x3n a3p a3n x4p x4n a4p a4n outp outn}
+set signal_nets {inp inn a1p a1n a2p a2n a3p a3n a4p a4n}
+set floating_nets {x2p x2n x3p x3n x4p x4n outp outn}
 
 proc snap {value} {
     return [format %.3f [expr {round($value / 0.005) * 0.005}]]
@@ -108,9 +109,16 @@ proc res {l top bottom} {
     return [list rppd [list w $res_w l $l bar 0 guard 0] [list $top $bottom] ""]
 }
 
-proc cap {w top bottom} {
-    return [list cap_cmim [list w $w l $w] [list $top $bottom] ""]
+proc cap {w top bottom {group ""}} {
+    return [list cap_cmim [list w $w l $w] [list $top $bottom] $group]
 }
+
+# Placement steps that draw nothing: a gap, a mark at the present x, and a move to a mark
+# of an earlier row.
+proc gap {width} { return [list gap $width {} ""] }
+proc mark {name} { return [list mark $name {} ""] }
+proc align {name offset} { return [list align [list $name $offset] {} ""] }
+proc tap {} { return [list tap {} {} ""] }
 
 # Requests for channel tracks: each is {channel part net x ystart layer}.
 set stubs {}
@@ -156,7 +164,11 @@ proc terminal_requests {entry placed row} {
             lassign $nets top bottom
             lassign $placed width height terminals x1 y1 x2 y2
             set cx [expr {($x1 + $x2) / 2.0}]
-            lappend requests [list up $top $cx $y2 plate]
+            if {$group eq "dummy"} {
+                lappend requests [list down $top $cx $y2 dummy]
+            } elseif {$group ne "strap"} {
+                lappend requests [list up $top $cx $y2 plate]
+            }
             lappend requests [list down $bottom $cx $y1 plate]
         }
     }
@@ -191,7 +203,7 @@ proc cap_bottom_exit {x y} {
 set regions {}
 
 proc region {name x0 y0 rows} {
-    global pitch strip_pitch device_gap margin global_nets signal_nets regions risers
+    global pitch strip_pitch device_gap margin global_nets signal_nets floating_nets regions risers local_tracks
 
     # nets of each channel part
     set row_count [llength $rows]
@@ -207,7 +219,11 @@ proc region {name x0 y0 rows} {
         }
         foreach entry [lindex $rows $index] {
             lassign $entry type params nets group
-            if {[string match sg13_lv_* $type]} {
+            if {$type in {gap mark align tap}} { continue }
+            if {$type eq "cap_cmim" && $group eq "dummy"} {
+                set up {}
+                set down [list vss]
+            } elseif {[string match sg13_lv_* $type]} {
                 lassign $nets drain gate source
                 set fingers [dict get $params nf]
                 set up [list $gate]
@@ -226,6 +242,17 @@ proc region {name x0 y0 rows} {
                 if {[lsearch $region_nets $net] < 0} { lappend region_nets $net }
             }
         }
+    }
+
+    # A local net that reaches a channel from both sides takes one track there, so a floating
+    # node stays on one short track with no riser.
+    for {set channel 0} {$channel <= $row_count} {incr channel} {
+        set kept {}
+        foreach net $parts($channel,down) {
+            set local [expr {[lsearch $global_nets $net] < 0 && [lsearch $signal_nets $net] < 0}]
+            if {!($local && [lsearch $parts($channel,up) $net] >= 0)} { lappend kept $net }
+        }
+        set parts($channel,down) $kept
     }
 
     # Switch drives take the lowest tracks of a channel part, with a vss track above them.
@@ -286,10 +313,18 @@ proc region {name x0 y0 rows} {
         set below [expr {$channel > 0 && [lsearch -index 0 [lindex $rows [expr {$channel - 1}]] cap_cmim] >= 0}]
         set above [expr {$channel < $row_count && [lsearch -index 0 [lindex $rows $channel] cap_cmim] >= 0}]
         set y [expr {$y + ($below ? 2.8 : 0.8)}]
+        # Floating nodes take twice the pitch, and the channel's other tracks keep clear of them.
+        set floating 0
+        set others [lmap net $parts($channel,up) {expr {$net in $floating_nets ? [continue] : $net}}]
+        set parts($channel,up) [concat $others [lmap net $parts($channel,up) {expr {$net in $floating_nets ? $net : [continue]}}]]
         foreach net $parts($channel,up) {
+            set spread [expr {$net in $floating_nets}]
+            if {$spread} { incr floating }
+            set y [expr {$y + ($spread && [llength $others] + $floating > 1 ? $pitch : 0)}]
             set track($channel,up,$net) $y
             set y [expr {$y + $pitch}]
         }
+        if {$floating > 0} { set y [expr {$y + 2 * $pitch}] }
         foreach net $parts($channel,down) {
             set track($channel,down,$net) $y
             set y [expr {$y + $pitch}]
@@ -303,19 +338,43 @@ proc region {name x0 y0 rows} {
         set base [expr {$has_well ? $y + 1.4 : $y}]
         set x $devices_x
         set tallest 0
-        set well_x1 {}
-        set well_x2 {}
+        set wells {}
+        set taps {}
         set last_group ""
+        array unset straps
         foreach entry $row {
             lassign $entry type params nets group
-            if {$group ne $last_group} { set x [expr {$x + 2.0}] }
+            switch $type {
+                gap { set x [expr {$x + $params}]; continue }
+                tap {
+                    lappend taps [expr {$x + 0.4}]
+                    set x [expr {$x + 2.2}]
+                    continue
+                }
+                mark { set marks($params) $x; continue }
+                align {
+                    lassign $params mark_name offset
+                    if {![info exists marks($mark_name)]} { continue }
+                    set x [expr {max($x, $marks($mark_name) + $offset)}]
+                    continue
+                }
+            }
+            set in_well [expr {$group eq "well"}]
+            if {$in_well != ($last_group eq "well")} {
+                set x [expr {$x + ($last_group eq "well" ? 3.0 : 2.0)}]
+                if {$in_well} { lappend wells [list {} {}] }
+            }
             set last_group $group
             set placed [place_device $type $x $base $params]
             lassign $placed width height terminals px1 py1 px2 py2
             if {$height > $tallest} { set tallest $height }
-            if {$group eq "well"} {
+            if {$in_well} {
+                lassign [lindex $wells end] well_x1 well_x2
                 if {$well_x1 eq ""} { set well_x1 $px1 }
-                set well_x2 $px2
+                lset wells end [list $well_x1 $px2]
+            }
+            if {$type eq "cap_cmim" && $group in {strap exit}} {
+                lappend straps([lindex $nets 0]) [list [expr {($px1 + $px2) / 2.0}] $py2]
             }
             foreach request [terminal_requests $entry $placed $channel] {
                 lappend requests [list $channel {*}$request]
@@ -331,15 +390,34 @@ proc region {name x0 y0 rows} {
         if {$x > $right} { set right $x }
         set top [expr {$base + $tallest}]
 
-        # ntap ring to vdda around the row's PMOS
+        # substrate taps within the row, for the latch-up distance
+        foreach tap_x $taps {
+            box [snap $tap_x]um [snap $base]um [snap [expr {$tap_x + 0.3}]]um [snap [expr {$base + $tallest}]]um
+            sg13g2::subconn_draw
+        }
+
+        # top plate straps
+        # The units of one plate are joined on TopMetal1 across the array, and only one of
+        # them leaves it, which keeps the floating node's wiring short.
+        foreach net [array names straps] {
+            set centers [lsort -real [lmap unit $straps($net) {lindex $unit 0}]]
+            set strap_y [lindex $straps($net) 0 1]
+            paint_box metal6 [expr {[lindex $centers 0] - 0.9}] [expr {$strap_y - 2.6}] \
+                [expr {[lindex $centers end] + 0.9}] [expr {$strap_y - 0.8}]
+        }
+
+        # ntap ring to vdda around each group of PMOS
         if {$has_well} {
             set ring_y1 [expr {$base - 0.8}]
             set ring_y2 [expr {$top + 0.8}]
-            box [snap [expr {$well_x1 - 0.8}]]um [snap $ring_y1]um [snap [expr {$well_x2 + 0.8}]]um [snap $ring_y2]um
-            sg13g2::nwell_draw
-            set ring_x [snap [expr {$well_x1 - 0.8}]]
-            set right [expr {max($right, $well_x2 + 2.5)}]
-            lappend requests [list $channel down vdda $ring_x $ring_y1 ring]
+            foreach well $wells {
+                lassign $well well_x1 well_x2
+                box [snap [expr {$well_x1 - 0.8}]]um [snap $ring_y1]um [snap [expr {$well_x2 + 0.8}]]um [snap $ring_y2]um
+                sg13g2::nwell_draw
+                set ring_x [snap [expr {$well_x1 - 0.8}]]
+                set right [expr {max($right, $well_x2 + 2.5)}]
+                lappend requests [list $channel down vdda $ring_x $ring_y1 ring]
+            }
             set top [expr {$top + 1.4}]
         }
         set y $top
@@ -350,9 +428,14 @@ proc region {name x0 y0 rows} {
     foreach request $requests {
         lassign $request row direction net x ystart kind
         set channel [expr {$direction eq "up" ? $row + 1 : $row}]
+        if {![info exists track($channel,$direction,$net)]} { set direction up }
         set ty $track($channel,$direction,$net)
         lappend points($channel,$direction,$net) $x
-        if {$kind eq "plate"} {
+        if {$kind eq "dummy"} {
+            set from [cap_top_exit $x $ystart]
+            paint_box metal4 [expr {$x - 0.15}] [expr {$ty - 0.15}] [expr {$x + 0.15}] [expr {$from + 0.15}]
+            via3_at $x $ty
+        } elseif {$kind eq "plate"} {
             if {$direction eq "up"} {
                 set from [cap_top_exit $x $ystart]
             } else {
@@ -394,7 +477,10 @@ proc region {name x0 y0 rows} {
             if {$net eq "vss" && $shielded($part)} { lappend xs [expr {$right - 0.5}] }
             paint_box metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {$ty - 0.15}] \
                 [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$ty + 0.15}]
-            if {$alone} { continue }
+            if {$alone} {
+                set local_tracks($net) [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $ty]
+                continue
+            }
             via3_at $riser($net) $ty
             if {$low eq "" || $ty < $low} { set low $ty }
             if {$high eq "" || $ty > $high} { set high $ty }
@@ -476,51 +562,49 @@ set first_rows [list \
 
 set x [region first 0 $global_top $first_rows]
 
-# COUPLING AND RESET
-proc capacitor_rows {unit top_a bottom_a top_b bottom_b order extra ref} {
-    global switch_l
-    set dummies [list [cap $unit vss vss]]
-    set row {}
-    foreach letter $order {
-        if {$letter eq "A"} {
-            lappend row [cap $unit $top_a $bottom_a]
-        } elseif {$letter eq "B"} {
-            lappend row [cap $unit $top_b $bottom_b]
-        } else {
-            lappend row [cap $unit vss vss]
-        }
+# COUPLING, RESET AND INPUT PAIR
+# Each coupling array sits in the row of the pair that it drives, its p units left of the
+# pair and its n units right, so the floating nodes meet only over the pair and the
+# equalizer. The reset switches lie in the row above, drives in the channel above them.
+proc coupling_row {unit count top_p bottom_p top_n bottom_n extra pair} {
+    set row $extra
+    lappend row [cap $unit vss vss dummy]
+    for {set index 1} {$index <= $count} {incr index} {
+        lappend row [cap $unit $top_p $bottom_p [expr {$index == $count ? "exit" : "strap"}]]
     }
-    set ring {}
-    foreach letter $order { lappend ring [cap $unit vss vss] }
-    set middle [concat $row $extra]
-    lappend middle [mos sg13_lv_nmos 3 $switch_l 1 $top_a e $top_b] \
-                   [mos sg13_lv_pmos 3 $switch_l 1 $top_a eb $top_b well]
-    set lower [list [mos sg13_lv_nmos 1 $switch_l 1 $top_b s $ref] \
-                    [mos sg13_lv_nmos 0.5 $switch_l 1 $top_b sb $top_b] \
-                    [mos sg13_lv_pmos 1 $switch_l 1 $top_b sb $ref well] \
-                    [mos sg13_lv_pmos 0.5 $switch_l 1 $top_b s $top_b well]]
-    set upper [list [mos sg13_lv_nmos 1 $switch_l 1 $top_a s $ref] \
-                    [mos sg13_lv_nmos 0.5 $switch_l 1 $top_a sb $top_a] \
-                    [mos sg13_lv_pmos 1 $switch_l 1 $top_a sb $ref well] \
-                    [mos sg13_lv_pmos 0.5 $switch_l 1 $top_a s $top_a well]]
-    return [list $lower $ring $middle $ring $upper]
+    lappend row [cap $unit vss vss dummy] [tap] [mark pair]
+    set row [concat $row $pair]
+    lappend row [tap] [cap $unit vss vss dummy]
+    for {set index 1} {$index <= $count} {incr index} {
+        lappend row [cap $unit $top_n $bottom_n [expr {$index == 1 ? "exit" : "strap"}]]
+    }
+    lappend row [cap $unit vss vss dummy]
+    return $row
 }
 
-set x [region c1 $x $global_top [capacitor_rows $c1_unit x2p a1p x2n a1n \
-    {D A B B A B A A B D} [list [cap $pole_unit a1p a1n]] vcm]]
+proc switch_row {top_p top_n ref offset} {
+    global switch_l
+    return [list [align pair $offset] \
+        [mos sg13_lv_pmos 1 $switch_l 1 $top_p sb $ref well] \
+        [mos sg13_lv_pmos 0.5 $switch_l 1 $top_p s $top_p well] \
+        [mos sg13_lv_nmos 1 $switch_l 1 $top_p s $ref] \
+        [mos sg13_lv_nmos 0.5 $switch_l 1 $top_p sb $top_p] \
+        [tap] \
+        [mos sg13_lv_nmos 3 $switch_l 1 $top_p e $top_n] \
+        [mos sg13_lv_pmos 3 $switch_l 1 $top_p eb $top_n well] \
+        [mos sg13_lv_pmos 1 $switch_l 1 $top_n sb $ref well] \
+        [mos sg13_lv_pmos 0.5 $switch_l 1 $top_n s $top_n well] \
+        [mos sg13_lv_nmos 1 $switch_l 1 $top_n s $ref] \
+        [mos sg13_lv_nmos 0.5 $switch_l 1 $top_n sb $top_n] \
+        [tap]]
+}
 
-# SECOND STAGE
-proc gain_rows {inp inn outp outn tail} {
+# GAIN STAGES
+proc gain_rows {previous_p previous_n unit count extra inp inn outp outn tail} {
     global pair_w pair_l bias_w bias_l tail_fingers segment_l
+
+    # five load segments a side, joined top and bottom in turn
     set loads [list [rd]]
-    foreach index {1 2 3 4 5} {
-        set side [expr {$index % 2}]
-        if {$index == 1} { set a [list vdda ${outn}_1] ; set b [list vdda ${outp}_1] }
-        lappend loads [res $segment_l vdda ${outn}_1] [res $segment_l vdda ${outp}_1]
-        break
-    }
-    set loads [list [rd]]
-    # five segments a side, joined top and bottom in turn
     set nodes_n [list vdda ${outn}_1 ${outn}_2 ${outn}_3 ${outn}_4 $outn]
     set nodes_p [list vdda ${outp}_1 ${outp}_2 ${outp}_3 ${outp}_4 $outp]
     for {set index 0} {$index < 5} {incr index} {
@@ -535,26 +619,30 @@ proc gain_rows {inp inn outp outn tail} {
         }
     }
     lappend loads [rd]
+
+    set pair [list [nd $pair_w $pair_l] \
+        [mos sg13_lv_nmos $pair_w $pair_l 1 $outn $inp $tail] \
+        [mos sg13_lv_nmos $pair_w $pair_l 1 $outp $inn $tail] \
+        [mos sg13_lv_nmos $pair_w $pair_l 1 $outp $inn $tail] \
+        [mos sg13_lv_nmos $pair_w $pair_l 1 $outn $inp $tail] \
+        [nd $pair_w $pair_l]]
     return [list \
         [list [mos sg13_lv_nmos $bias_w $bias_l $tail_fingers $tail vbn vss]] \
-        [list [nd $pair_w $pair_l] \
-              [mos sg13_lv_nmos $pair_w $pair_l 1 $outn $inp $tail] \
-              [mos sg13_lv_nmos $pair_w $pair_l 1 $outp $inn $tail] \
-              [mos sg13_lv_nmos $pair_w $pair_l 1 $outp $inn $tail] \
-              [mos sg13_lv_nmos $pair_w $pair_l 1 $outn $inp $tail] \
-              [nd $pair_w $pair_l]] \
-        $loads]
+        [coupling_row $unit $count $inp $previous_p $inn $previous_n $extra $pair] \
+        [switch_row $inp $inn vcm -12] \
+        [concat [list [align pair -8]] $loads]]
 }
 
-set x [region a2 $x $global_top [gain_rows x2p x2n a2p a2n tail2]]
-set x [region c2 $x $global_top [capacitor_rows $c2_unit x3p a2p x3n a2n \
-    {D A B B A D} [list [cap $pole_unit a2p a2n]] vcm]]
+set x [region a2 $x $global_top [gain_rows a1p a1n $c1_unit 4 [list [cap $pole_unit a1p a1n]] \
+    x2p x2n a2p a2n tail2]]
+set x [region a3 $x $global_top [gain_rows a2p a2n $c2_unit 2 [list [cap $pole_unit a2p a2n]] \
+    x3p x3n a3p a3n tail3]]
+set x [region a4 $x $global_top [gain_rows a3p a3n $c34_unit 2 {} x4p x4n a4p a4n tail4]]
 
-# THIRD AND FOURTH STAGES
-set x [region a3 $x $global_top [gain_rows x3p x3n a3p a3n tail3]]
-set x [region c3 $x $global_top [capacitor_rows $c34_unit x4p a3p x4n a3n {D A B B A D} {} vcm]]
-set x [region a4 $x $global_top [gain_rows x4p x4n a4p a4n tail4]]
-set x [region c4 $x $global_top [capacitor_rows $c34_unit outp a4p outn a4n {D A B B A D} {} vcmb]]
+# OUTPUT COUPLING
+set x [region c4 $x $global_top [list \
+    [coupling_row $c34_unit 2 outp a4p outn a4n {} [list [gap 6]]] \
+    [switch_row outp outn vcmb -12]]]
 set core_right $x
 
 # SIGNAL CHANNEL
@@ -576,10 +664,6 @@ foreach entry $risers {
 foreach net {inp inn} {
     lassign $span($net) a b
     set span($net) [list 0 $b]
-}
-foreach net {outp outn} {
-    lassign $span($net) a b
-    set span($net) [list $a $core_right]
 }
 set level_ends {}
 foreach net [lsort -command {apply {{a b} {
@@ -627,15 +711,22 @@ proc port_label {net x y} {
 foreach net {vdda vss inp inn vbn vbp vcm vcmb s sb e eb a1p a1n outp outn} {
     if {[lsearch $global_nets $net] >= 0} {
         port_label $net 0.15 [global_track_y $net]
-    } elseif {$net in {outp outn}} {
-        port_label $net [expr {$core_right - 0.3}] $signal_y($net)
+    } elseif {$net in $floating_nets} {
+        lassign $local_tracks($net) a b y
+        port_label $net [expr {($a + $b) / 2.0}] $y
     } else {
         port_label $net [expr {[lindex $span($net) 0] - 0.6}] $signal_y($net)
     }
 }
 foreach net {x2p x2n x3p x3n x4p x4n a2p a2n a3p a3n a4p a4n} {
-    box [snap [expr {[lindex $span($net) 0] - 0.7}]]um [snap [expr {$signal_y($net) - 0.1}]]um \
-        [snap [expr {[lindex $span($net) 0] - 0.5}]]um [snap [expr {$signal_y($net) + 0.1}]]um
+    if {$net in $floating_nets} {
+        lassign $local_tracks($net) a b y
+        set a [expr {($a + $b) / 2.0 + 0.6}]
+    } else {
+        set a [expr {[lindex $span($net) 0] - 0.6}]
+        set y $signal_y($net)
+    }
+    box [snap [expr {$a - 0.1}]]um [snap [expr {$y - 0.1}]]um [snap [expr {$a + 0.1}]]um [snap [expr {$y + 0.1}]]um
     label $net FreeSans 0.2 0 0 0 c metal3
 }
 
