@@ -12,6 +12,7 @@ set c1_unit 5.63
 set c2_unit 3.96
 set c34_unit 5.66
 set pole_unit 5.5
+set cf_unit 3.9
 
 # GRID
 set pitch 0.8
@@ -635,7 +636,7 @@ proc gain_rows {previous_p previous_n unit count extra inp inn outp outn tail} {
 
 set x [region a2 $x $global_top [gain_rows a1p a1n $c1_unit 4 [list [cap $pole_unit a1p a1n]] \
     x2p x2n a2p a2n tail2]]
-set x [region a3 $x $global_top [gain_rows a2p a2n $c2_unit 2 [list [cap $pole_unit a2p a2n]] \
+set x [region a3 $x $global_top [gain_rows a2p a2n $c2_unit 2 [list [cap $cf_unit a2p a2n]] \
     x3p x3n a3p a3n tail3]]
 set x [region a4 $x $global_top [gain_rows a3p a3n $c34_unit 2 {} x4p x4n a4p a4n tail4]]
 
