@@ -24,6 +24,11 @@ set global_order {vdda vbn vcm vcmb vbp s sb e eb vss}
 set signal_nets {inp inn a1p a1n a2p a2n a3p a3n a4p a4n}
 set floating_nets {x2p x2n x3p x3n x4p x4n outp outn}
 
+# Stage outputs that run on one Metal3 line in the first channel of the gain regions, from
+# the driving pair and its loads to the next coupling array, with no riser.
+set output_slots {a3p 0 a3n 1 a2p 3 a2n 4 a4p 3 a4n 4}
+set output_shields {2 5}
+
 proc snap {value} {
     return [format %.3f [expr {round($value / 0.005) * 0.005}]]
 }
@@ -167,6 +172,8 @@ proc terminal_requests {entry placed row} {
             set cx [expr {($x1 + $x2) / 2.0}]
             if {$group eq "dummy"} {
                 lappend requests [list down $top $cx $y2 dummy]
+            } elseif {$group eq "across"} {
+                lappend requests [list down $top [expr {$cx + 1.0}] $y2 topdown]
             } elseif {$group ne "strap"} {
                 lappend requests [list up $top $cx $y2 plate]
             }
@@ -203,8 +210,9 @@ proc cap_bottom_exit {x y} {
 
 set regions {}
 
-proc region {name x0 y0 rows} {
+proc region {name x0 y0 rows {shared 0}} {
     global pitch strip_pitch device_gap margin global_nets signal_nets floating_nets regions risers local_tracks
+    global output_slots output_shields shared_base output_y output_points
 
     # nets of each channel part
     set row_count [llength $rows]
@@ -224,6 +232,9 @@ proc region {name x0 y0 rows} {
             if {$type eq "cap_cmim" && $group eq "dummy"} {
                 set up {}
                 set down [list vss]
+            } elseif {$type eq "cap_cmim" && $group eq "across"} {
+                set up {}
+                set down $nets
             } elseif {[string match sg13_lv_* $type]} {
                 lassign $nets drain gate source
                 set fingers [dict get $params nf]
@@ -243,6 +254,21 @@ proc region {name x0 y0 rows} {
                 if {[lsearch $region_nets $net] < 0} { lappend region_nets $net }
             }
         }
+    }
+
+    # stage outputs on their shared line
+    set slotted {}
+    if {$shared} {
+        foreach key [array names parts] {
+            foreach net $parts($key) {
+                if {![dict exists $output_slots $net]} { continue }
+                if {![string match 1,* $key]} { error "$net leaves the first channel in $name" }
+                if {$net ni $slotted} { lappend slotted $net }
+            }
+            set parts($key) [lmap net $parts($key) {expr {[dict exists $output_slots $net] ? [continue] : $net}}]
+        }
+        set region_nets [lmap net $region_nets {expr {$net in $slotted ? [continue] : $net}}]
+        if {"vss" ni $region_nets} { lappend region_nets vss }
     }
 
     # A local net that reaches a channel from both sides takes one track there, so a floating
@@ -314,6 +340,11 @@ proc region {name x0 y0 rows} {
         set below [expr {$channel > 0 && [lsearch -index 0 [lindex $rows [expr {$channel - 1}]] cap_cmim] >= 0}]
         set above [expr {$channel < $row_count && [lsearch -index 0 [lindex $rows $channel] cap_cmim] >= 0}]
         set y [expr {$y + ($below ? 2.8 : 0.8)}]
+        if {$shared && $channel == 1} {
+            if {![info exists shared_base]} { set shared_base $y }
+            if {$y > $shared_base} { error "the first channel of $name lies above the shared base" }
+            set y $shared_base
+        }
         # Floating nodes take twice the pitch, and the channel's other tracks keep clear of them.
         set floating 0
         set others [lmap net $parts($channel,up) {expr {$net in $floating_nets ? [continue] : $net}}]
@@ -326,6 +357,21 @@ proc region {name x0 y0 rows} {
             set y [expr {$y + $pitch}]
         }
         if {$floating > 0} { set y [expr {$y + 2 * $pitch}] }
+        if {$shared && $channel == 1} {
+            if {![info exists output_y(base)]} { set output_y(base) $y }
+            if {$y > $output_y(base)} { error "the output lines of $name are misaligned" }
+            set slot_base $output_y(base)
+            foreach net $slotted {
+                set output_y($net) [expr {$slot_base + [dict get $output_slots $net] * $pitch}]
+                set track(1,up,$net) $output_y($net)
+                set track(1,down,$net) $output_y($net)
+            }
+            foreach slot $output_shields {
+                set track(1,shield$slot,vss) [expr {$slot_base + $slot * $pitch}]
+                set shielded(1,shield$slot) 1
+            }
+            set y [expr {$slot_base + 6 * $pitch}]
+        }
         foreach net $parts($channel,down) {
             set track($channel,down,$net) $y
             set y [expr {$y + $pitch}]
@@ -436,6 +482,12 @@ proc region {name x0 y0 rows} {
             set from [cap_top_exit $x $ystart]
             paint_box metal4 [expr {$x - 0.15}] [expr {$ty - 0.15}] [expr {$x + 0.15}] [expr {$from + 0.15}]
             via3_at $x $ty
+        } elseif {$kind eq "topdown"} {
+            # The top plate comes down beside the bottom plate's exit, under the capacitor,
+            # so that both plates meet the output lines below the row.
+            set from [cap_top_exit $x $ystart]
+            paint_box metal4 [expr {$x - 0.15}] [expr {$ty - 0.15}] [expr {$x + 0.15}] [expr {$from + 0.15}]
+            via3_at $x $ty
         } elseif {$kind eq "plate"} {
             if {$direction eq "up"} {
                 set from [cap_top_exit $x $ystart]
@@ -456,6 +508,15 @@ proc region {name x0 y0 rows} {
             }
             paint_box metal2 [expr {$x - 0.15}] [expr {min($ystart, $ty)}] [expr {$x + 0.15}] [expr {max($ystart, $ty)}]
             via2_at $x $ty
+        }
+    }
+
+    # stage output points
+    foreach net $slotted {
+        foreach part {up down} {
+            if {[info exists points(1,$part,$net)]} {
+                lappend output_points($net) {*}$points(1,$part,$net)
+            }
         }
     }
 
@@ -601,21 +662,23 @@ proc switch_row {top_p top_n ref offset} {
 }
 
 # GAIN STAGES
-proc gain_rows {previous_p previous_n unit count extra inp inn outp outn tail} {
+proc gain_rows {previous_p previous_n unit count extra inp inn outp outn tail load_gap} {
     global pair_w pair_l bias_w bias_l tail_fingers segment_l
 
     # five load segments a side, joined top and bottom in turn
-    set loads [list [rd]]
+    # The output ends on the top of the first segment pair, next to the tail, so it rises into
+    # the same channel as the pair's drains.
+    set loads [list [gap $load_gap] [rd]]
     set nodes_n [list vdda ${outn}_1 ${outn}_2 ${outn}_3 ${outn}_4 $outn]
     set nodes_p [list vdda ${outp}_1 ${outp}_2 ${outp}_3 ${outp}_4 $outp]
-    for {set index 0} {$index < 5} {incr index} {
+    for {set index 4} {$index >= 0} {incr index -1} {
         foreach nodes [list $nodes_n $nodes_p] {
             set first [lindex $nodes $index]
             set second [lindex $nodes [expr {$index + 1}]]
             if {$index % 2 == 0} {
-                lappend loads [res $segment_l $first $second]
-            } else {
                 lappend loads [res $segment_l $second $first]
+            } else {
+                lappend loads [res $segment_l $first $second]
             }
         }
     }
@@ -628,23 +691,31 @@ proc gain_rows {previous_p previous_n unit count extra inp inn outp outn tail} {
         [mos sg13_lv_nmos $pair_w $pair_l 1 $outn $inp $tail] \
         [nd $pair_w $pair_l]]
     return [list \
-        [list [mos sg13_lv_nmos $bias_w $bias_l $tail_fingers $tail vbn vss]] \
+        [concat [list [mos sg13_lv_nmos $bias_w $bias_l $tail_fingers $tail vbn vss]] $loads] \
         [coupling_row $unit $count $inp $previous_p $inn $previous_n $extra $pair] \
-        [switch_row $inp $inn vcm -12] \
-        [concat [list [align pair -8]] $loads]]
+        [switch_row $inp $inn vcm -12]]
 }
 
 set x [region a2 $x $global_top [gain_rows a1p a1n $c1_unit 4 [list [cap $pole_unit a1p a1n]] \
-    x2p x2n a2p a2n tail2]]
-set x [region a3 $x $global_top [gain_rows a2p a2n $c2_unit 2 [list [cap $cf_unit a2p a2n]] \
-    x3p x3n a3p a3n tail3]]
-set x [region a4 $x $global_top [gain_rows a3p a3n $c34_unit 2 {} x4p x4n a4p a4n tail4]]
+    x2p x2n a2p a2n tail2 20] 1]
+set x [region a3 $x $global_top [gain_rows a2p a2n $c2_unit 2 [list [cap $cf_unit a2p a2n across]] \
+    x3p x3n a3p a3n tail3 10] 1]
+set x [region a4 $x $global_top [gain_rows a3p a3n $c34_unit 2 {} x4p x4n a4p a4n tail4 4] 1]
 
 # OUTPUT COUPLING
 set x [region c4 $x $global_top [list \
+    [list [gap 1]] \
     [coupling_row $c34_unit 2 outp a4p outn a4n {} [list [gap 6]]] \
-    [switch_row outp outn vcmb -12]]]
+    [switch_row outp outn vcmb -12]] 1]
 set core_right $x
+
+# STAGE OUTPUT LINES
+foreach net [dict keys $output_slots] {
+    set xs $output_points($net)
+    paint_box metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {$output_y($net) - 0.15}] \
+        [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$output_y($net) + 0.15}]
+    set output_span($net) [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+}
 
 # SIGNAL CHANNEL
 # Nets that pass between regions run above the core. Tracks share a level where their spans
@@ -723,6 +794,9 @@ foreach net {x2p x2n x3p x3n x4p x4n a2p a2n a3p a3n a4p a4n} {
     if {$net in $floating_nets} {
         lassign $local_tracks($net) a b y
         set a [expr {($a + $b) / 2.0 + 0.6}]
+    } elseif {[dict exists $output_slots $net]} {
+        set a [expr {[lindex $output_span($net) 0] + 0.3}]
+        set y $output_y($net)
     } else {
         set a [expr {[lindex $span($net) 0] - 0.6}]
         set y $signal_y($net)
