@@ -26,8 +26,8 @@ set floating_nets {x2p x2n x3p x3n x4p x4n outp outn}
 
 # Stage outputs that run on one Metal3 line in the first channel of the gain regions, from
 # the driving pair and its loads to the next coupling array, with no riser.
-set output_slots {a3p 0 a3n 1 a2p 3 a2n 4 a4p 3 a4n 4}
-set output_shields {2 5}
+set output_slots {a3p 0 a3n 2 a2p 4 a2n 6 a4p 4 a4n 6}
+set output_shields {3 7}
 
 proc snap {value} {
     return [format %.3f [expr {round($value / 0.005) * 0.005}]]
@@ -370,7 +370,7 @@ proc region {name x0 y0 rows {shared 0}} {
                 set track(1,shield$slot,vss) [expr {$slot_base + $slot * $pitch}]
                 set shielded(1,shield$slot) 1
             }
-            set y [expr {$slot_base + 6 * $pitch}]
+            set y [expr {$slot_base + 8 * $pitch}]
         }
         foreach net $parts($channel,down) {
             set track($channel,down,$net) $y
