@@ -206,7 +206,8 @@ proc cap_bottom_exit {x y} {
 # row's gates and top terminals rise into the channel above it, its diffusions and bottom
 # terminals drop into the channel below. Each net of the region gets its own Metal4 riser in
 # a strip at the region's left edge, which joins its tracks and reaches the global channel
-# below the core or the signal channel above it.
+# below the core or the signal channel above it. Stage outputs A2 to A4 are the exception and
+# stay on their output lines.
 
 set regions {}
 
@@ -478,13 +479,9 @@ proc region {name x0 y0 rows {shared 0}} {
         if {![info exists track($channel,$direction,$net)]} { set direction up }
         set ty $track($channel,$direction,$net)
         lappend points($channel,$direction,$net) $x
-        if {$kind eq "dummy"} {
-            set from [cap_top_exit $x $ystart]
-            paint_box metal4 [expr {$x - 0.15}] [expr {$ty - 0.15}] [expr {$x + 0.15}] [expr {$from + 0.15}]
-            via3_at $x $ty
-        } elseif {$kind eq "topdown"} {
-            # The top plate comes down beside the bottom plate's exit, under the capacitor,
-            # so that both plates meet the output lines below the row.
+        # A top plate that comes down passes beside the bottom plate's exit, under the
+        # capacitor, so CF meets both output lines below its row.
+        if {$kind eq "dummy" || $kind eq "topdown"} {
             set from [cap_top_exit $x $ystart]
             paint_box metal4 [expr {$x - 0.15}] [expr {$ty - 0.15}] [expr {$x + 0.15}] [expr {$from + 0.15}]
             via3_at $x $ty
@@ -666,8 +663,8 @@ proc gain_rows {previous_p previous_n unit count extra inp inn outp outn tail lo
     global pair_w pair_l bias_w bias_l tail_fingers segment_l
 
     # five load segments a side, joined top and bottom in turn
-    # The output ends on the top of the first segment pair, next to the tail, so it rises into
-    # the same channel as the pair's drains.
+    # The loads share the tail's row and end on a top terminal, so the output rises into the
+    # channel that holds the pair's drains and the next coupling array's bottom plates.
     set loads [list [gap $load_gap] [rd]]
     set nodes_n [list vdda ${outn}_1 ${outn}_2 ${outn}_3 ${outn}_4 $outn]
     set nodes_p [list vdda ${outp}_1 ${outp}_2 ${outp}_3 ${outp}_4 $outp]
@@ -703,6 +700,7 @@ set x [region a3 $x $global_top [gain_rows a2p a2n $c2_unit 2 [list [cap $cf_uni
 set x [region a4 $x $global_top [gain_rows a3p a3n $c34_unit 2 {} x4p x4n a4p a4n tail4 4] 1]
 
 # OUTPUT COUPLING
+# An empty first row puts C4 on the gain regions' output lines.
 set x [region c4 $x $global_top [list \
     [list [gap 1]] \
     [coupling_row $c34_unit 2 outp a4p outn a4n {} [list [gap 6]]] \
