@@ -1,14 +1,15 @@
-Sinzero core chain gain in the amplify state, loaded by the buffer's followers
+Sinzero core chain gain in the amplify state, biased by the bias block and loaded by the buffer
 * SUPPLIES AND BIAS
-* vbn comes from one diode-connected unit at the bias block's 1 uA, with the bias block's
-* 1 pF against the tails' kicks. The reset levels are the bias block's nominal replica outputs.
+* The bias block makes vbn, vbp and the reset levels from the bench reference, as in the
+* discriminator, so the levels follow the corner.
+.include ../spice/bias.spice
+.include ../spice/buffer.spice
 Vdda vdda 0 {vdd}
-Iunit vdda vbn 1u
-XMunit vbn vbn 0 0 sg13_lv_nmos w=1u l=1u
-XCvbn vbn 0 cap_cmim w=26u l=26u
-Vcm vcm 0 0.6
-Vcmb vcmb 0 0.9
-Vbp vbp 0 {vdd-0.5}
+Iref ibias 0 5u
+Cref ibias 0 1p
+Vpd pd 0 0
+Xbias vdda 0 ibias pd vbn vbp vcm vcmb idac bias
+Xw_idac idac 0 cparasitic c=5p                 ; the DAC's gate load on the replica
 
 * SWITCH DRIVES
 * Calibrate ends at 45 ns in every 100 ns cycle, the equalizer 1.5 ns later, with the
@@ -32,10 +33,7 @@ Rsrc_n src_n inn 2k
 
 * CORE AND ITS LOAD
 Xcore vdda 0 inp inn vbn vbp vcm vcmb s sb e eb a1p a1n outp outn core
-XMfollow_p vdda outp latp 0 sg13_lv_nmos w=4u l=0.5u
-XMfollow_n vdda outn latn 0 sg13_lv_nmos w=4u l=0.5u
-XMsink_p latp vbn 0 0 sg13_lv_nmos w=1u l=1u m=4
-XMsink_n latn vbn 0 0 sg13_lv_nmos w=1u l=1u m=4
+Xbuffer vdda 0 outp outn latp latn vbn buffer
 
 .control
 * The step's half amplitude on each side is step/4, so the differential input is step/2 a
