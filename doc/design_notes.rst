@@ -298,3 +298,59 @@ After the fix a 20 mV overload moves the next decision at 20 MS/s by 0.40 mV (af
 and -0.41 mV (after +20 mV) at slow, input-referred with a chain gain of 166, which is C2's
 memory after a 22 ns calibrate. It is inside the 1.5 mV overdrive and helps the decision in
 the overload pattern, so nothing was changed for it.
+
+Drawn core
+----------
+
+The core is drawn by layout/core.tcl from the kit's device generators and routed by explicit
+paths. Every figure in this section is from the extracted core (Magic, capacitance only)
+unless it says schematic.
+
+- Magic reused generated cells left in its working folder from an earlier run. It now runs in
+  an emptied build folder.
+- The kit's MOS generator labels only some drain and source columns when the finger count is
+  even, which left tail fingers unconnected. The script counts columns from the first two
+  labels.
+- Magic's GDS has no EXTBlock on rppd, so LVS saw no resistors. ``layout/extblock.py`` adds it
+  after Magic writes the GDS.
+- One capacitor of several units never matched its single schematic device, because the
+  kit's LVS adds up both area and perimeter. The schematic now gives each coupling capacitor
+  as its equal units (C1 four of 5.63 um, C2 two of 3.96 um, C3 and C4 two of 5.66 um), each
+  total within 0.2 % of the first cut.
+- The wells in the capacitor regions floated until vdda was routed there, a substrate ring over
+  an ntap ring shorted vdda to vss, and capacitor stubs shorted between stacked rows. Each was
+  fixed in the script. The DRC errors met (Metal2 spacing at the generator's gate pads, Metal2
+  and Metal1 notches, Metal4 minimum area, latch-up distance to a substrate tie) were fixed
+  the same way.
+- Switch drives coupled up to 13 fF into a1p, which kicked it by 60 mV when the switches
+  opened and gave four wrong decisions at tt. The drives now run first in their channel with
+  a vss line beside them.
+
+The first routing put long parallel channel tracks on the floating nodes: 16 to 24 fF across
+each pair and 13 to 22 fF to vss, against a 50 fF C2. The core's own chain gain
+(``signoff run signoff/core.toml``, bench core_gain) fell to 16 at tt, 26 at slow and 9 at
+fast, against 122, 186 and 74 on the schematic.
+
+- Each coupling array now sits in the row of the pair that it drives, with p units on one side
+  and n units on the other. The top plates are strapped on TopMetal1 inside the array, and each
+  floating node is one short Metal3 track. That left 2.9 to 3.9 fF across each pair and 4.6 to
+  8.2 fF to vss, and the gain rose to 67, 101 and 41.
+- That placement put the C2 bottom plates and CF on long tracks in the next region, so
+  calibrate settling at slow rose to 1.94 % (C2, against 0.28 % on the schematic). The load
+  resistors now sit in the tail's row and each stage output is one Metal3 line to the next
+  array, which cut a2p to a4n from 47 to 67 fF of wiring to 16 to 31 fF. Settling at slow
+  fell to 0.62 %.
+- The core's gain bench first took ideal reset levels of 0.6 and 0.9 V. vcmb is 0.49 to
+  0.66 V over the corners since the latch tail fix, so the bench now takes every level from
+  the bias block and its load from the buffer. It then read 83 at tt, 129 at slow and 51 at
+  fast (128, 197 and 80 on the schematic).
+
+The remaining loss is charge division on the floating nodes (each pair's step 9 to 19 %
+smaller than on the schematic at fast), mostly from vss coupling at the capacitor exits, the
+gate stubs and the switch junctions. a1p and a1n still carry 67 to 77 fF of wiring. The p and
+n halves lie left and right of each pair, not above and below an axis as the plan draws them,
+and each array has end dummies instead of a full ring.
+
+A schematic trial with C2 at 100 fF and no CF gave a chain gain of 92 at fast, but 0.42 %
+settling at slow and 250.5 uV of noise at ff 1.08 V 85 C, and with CF at 12 or 23 fF the
+settling rose to 0.82 and 1.58 %. C2 stays at 50 fF.
