@@ -15,7 +15,8 @@ Xdac vdda vss idac a1n a1p sel0 sel0b sel1 sel1b sel2 sel2b sel3 sel3b sel4 sel4
 + selcal selcalb rng rngb dac
 Xbuffer vdda vss corep coren latp latn vbn buffer
 Xlatch vdda vss latp latn strobe strobeb q qb vbp latch
-Xflop hit hitb ffclk q ffrstb vddd vss sg13g2_dfrbp_1
+Xdecided decided qb q vddd vss sg13g2_nor2b_1   ; q and not qb, so an undecided latch reads as no hit
+Xflop hit hitb ffclk decided ffrstb vddd vss sg13g2_dfrbp_1
 
 * WIRE LOADS
 Xw_a1p a1p vss cparasitic c=6f          ; DAC outputs run beside A1
@@ -35,4 +36,5 @@ Xw_strobeb strobeb vss cparasitic c=4f
 Xw_ffclk ffclk vss cparasitic c=3f
 Xw_ffrstb ffrstb vss cparasitic c=3f
 Xw_hitb hitb vss cparasitic c=2f
+Xw_decided decided vss cparasitic c=2f
 .ends sinzero
