@@ -15,10 +15,11 @@ Bcode code vss V = w0*(v(code0) > 0.5*v(vddd) ? 1 : 0) + w1*(v(code1) > 0.5*v(vd
 + + w2*(v(code2) > 0.5*v(vddd) ? 1 : 0) + w3*(v(code3) > 0.5*v(vddd) ? 1 : 0)
 + + w4*(v(code4) > 0.5*v(vddd) ? 1 : 0) + w5*(v(code5) > 0.5*v(vddd) ? 1 : 0)
 Bthreshold threshold vss V = (v(code) - 16 - cal_step*(v(cal) > 0.5*v(vddd) ? 1 : 0))
-+ * lsb * (v(range) > 0.5*v(vddd) ? range_ratio : 1) + residual + pixel_leak*v(held)
++ * lsb * v(awake) * (1 + (range_ratio - 1)*v(coarse)) + residual + pixel_leak*v(held)
 
 * OUTPUTS
 Bhit hit vss V = v(vddd) * (polarity*(v(signal) - v(threshold)) > 0 ? 1 : 0)
++ * (v(pd) > 0.5*v(vddd) ? 1 - pd_clears : 1)
 Blatp latp_source vss V = 0.45 + 0.5*chain_gain*(v(signal) - v(threshold) - analog_shift)
 Blatn latn_source vss V = 0.45 - 0.5*chain_gain*(v(signal) - v(threshold) - analog_shift)
 Rlatp latp_source latp 1k
@@ -39,6 +40,29 @@ Bamplified amplified vss V = v(signal)*(v(phi_amp) > 0.5*v(vddd) ? 1 : 0)
 Xcore vss amplified d1 d2 d3 d4 corep coren standin_core
 
 Xlatch vss standin_latch_pair
+
+* WAKE
+* After pd falls the bias levels and the DAC current rise with tau_wake. Setting range moves
+* idac and the DAC current with tau_coarse, clearing it with tau_fine.
+Bawake_source awake_source vss V = v(pd) > 0.5*v(vddd) ? 0 : 1
+Rawake awake_source awake 1k
+Cawake awake vss {tau_wake/1k}
+Brange_source range_source vss V = v(range) > 0.5*v(vddd) ? 1 : 0
+Rcoarse_rise range_source coarse_rise 1k
+Ccoarse_rise coarse_rise vss {tau_coarse/1k}
+Rcoarse_fall range_source coarse_fall 1k
+Ccoarse_fall coarse_fall vss {tau_fine/1k}
+Bcoarse coarse vss V = v(range) > 0.5*v(vddd) ? v(coarse_rise) : v(coarse_fall)
+Bvbn vbn vss V = 0.3*v(awake)
+Bvbp vbp vss V = v(vdda) - 0.5*v(awake)
+Bvcm vcm vss V = 0.65*v(awake)
+Bvcmb vcmb vss V = 0.42*v(awake)
+Bidac idac vss V = v(vdda) - 0.5*v(awake) - 0.05*v(coarse)
+* the DAC current flows in one deep-triode device, in proportion to its drain voltage, and
+* not from vdda, so the supply loads stay as they were
+Bdac_source dac_source vss V = 1.2
+Bdac_drain dac_drain vss V = 1.2 - 5m*v(awake)*(1 + 3*v(coarse))
+Xdac dac_source vss dac_drain standin_dac
 
 * SUPPLY LOADS
 Ranalog vdda vss 12k
@@ -72,6 +96,25 @@ Xm1 vss vss vss vss sg13_lv_nmos w=1u l=1u
 Xm2 vss vss vss vss sg13_lv_nmos w=1u l=1u
 .ends standin_pair
 
+* named like the DAC's output switches, so the bench can read their currents
+.subckt standin_dac source vss drain
+Xm6 drain vss source source sg13_lv_pmos w=1u l=1u
+Xm8 vss vss vss source sg13_lv_pmos w=1u l=1u
+Xm9 vss vss vss source sg13_lv_pmos w=1u l=1u
+Xm11 vss vss vss source sg13_lv_pmos w=1u l=1u
+Xm12 vss vss vss source sg13_lv_pmos w=1u l=1u
+Xm14 vss vss vss source sg13_lv_pmos w=1u l=1u
+Xm15 vss vss vss source sg13_lv_pmos w=1u l=1u
+Xm17 vss vss vss source sg13_lv_pmos w=1u l=1u
+Xm18 vss vss vss source sg13_lv_pmos w=1u l=1u
+Xm20 vss vss vss source sg13_lv_pmos w=1u l=1u
+Xm21 vss vss vss source sg13_lv_pmos w=1u l=1u
+Xm23 vss vss vss source sg13_lv_pmos w=1u l=1u
+Xm24 vss vss vss source sg13_lv_pmos w=1u l=1u
+Xm26 vss vss vss source sg13_lv_pmos w=1u l=1u
+Xm27 vss vss vss source sg13_lv_pmos w=1u l=1u
+.ends standin_dac
+
 .subckt standin_latch_pair vss
 Xinp vss vss vss vss sg13_lv_pmos w=1u l=1u
 Xinn vss vss vss vss sg13_lv_pmos w=1u l=1u
@@ -81,3 +124,4 @@ Xinn vss vss vss vss sg13_lv_pmos w=1u l=1u
 .param w0=1 w1=2 w2=4 w3=8 w4=16 w5=32
 .param lsb=0.125m range_ratio=4 cal_step=0.5 residual=0 pixel_leak=0
 .param polarity=1 chain_gain=120 analog_shift=0
+.param tau_wake=315n tau_coarse=450n tau_fine=215n pd_clears=1

@@ -1,0 +1,13 @@
+Wake-up sequence on a stand-in whose bias levels wake too slowly for the run
+* expect-error does not settle
+* expect-absent wake_cycles
+* expect-absent errors
+.include standin.spice
+.include ../../benches/fixture.inc
+.include ../../benches/drive.inc
+.param tcyc=100n tper=100n tcal=45n tamp=48n tlat=88n tend=98n vcmi=0.7
+.param code=32 rng=0 calbit=0 pixoff=0 sig1=0 sig2=0 per1=1 per2=1
+.param tau_wake=3u
+
+.include ../../benches/wake_sequence.inc
+.end
