@@ -13,7 +13,7 @@ save hit vddd pd range vdda#branch vddd#branch xdut.idac xdut.vbn xdut.vbp xdut.
 * pd is high for the first cycles, then fine, coarse and fine segments follow. Even
 * cycles carry a hit (3.5 mV fine, 9.5 mV coarse), odd ones none (0.5 mV fine, 6.5 mV coarse).
 let pd_cycles = 20
-let segment_cycles = 60
+let segment_cycles = 70
 let tail_cycles = 6
 let cycles = pd_cycles + 3*segment_cycles
 let supply = @vdda[dc]
@@ -109,7 +109,8 @@ let level_vbp = v(xdut.vbp)
 let level_vcm = v(xdut.vcm)
 let level_vcmb = v(xdut.vcmb)
 let decision = v(hit)
-let supply_current = -1*(i(vdda) + i(vddd))
+let analog_current = -1*i(vdda)
+let digital_current = -1*i(vddd)
 
 let missing = 1e30
 foreach quantity dac idac vbn vbp vcm vcmb
@@ -165,20 +166,28 @@ while k < cycles
 end
 
 * POWER-DOWN
+* The reference pin still draws its 5 uA from vdda, and the bench's clocks keep running.
 let from = release/2
-let pd_current = missing
-meas tran pd_current avg supply_current from=$&from to=$&release
-if pd_current eq missing
+let pd_analog = missing
+let pd_digital = missing
+meas tran pd_analog avg analog_current from=$&from to=$&release
+meas tran pd_digital avg digital_current from=$&from to=$&release
+if (pd_analog eq missing) or (pd_digital eq missing)
   echo "error: no supply current in power-down"
   quit 1
 end
-let pd_current_ua = 1e6*pd_current
+let pd_analog_ua = 1e6*pd_analog
+let pd_digital_ua = 1e6*pd_digital
+let pd_current_ua = pd_analog_ua + pd_digital_ua
+echo "pd_analog_ua = $&pd_analog_ua"
+echo "pd_digital_ua = $&pd_digital_ua"
 echo "pd_current_ua = $&pd_current_ua"
 echo "pd_hits = $&pd_hits"
 
 * SETTLING
-* A segment's last sample stands for its final level, so a level must stay within tolerance
-* over the segment's last tail_cycles, and both fine segments must end at one level.
+* The mean of a segment's last two samples, one with a hit and one without, stands for its
+* final level. A level must stay within tolerance over the segment's last tail_cycles, and
+* both fine segments must end at one level.
 let relative_dac = 1
 foreach quantity idac vbn vbp vcm vcmb
   let relative_$quantity = 0
@@ -194,7 +203,7 @@ while segment lt 3
   foreach quantity dac idac vbn vbp vcm vcmb
     let values = samples_$quantity
     let relative = relative_$quantity
-    let final = values[last]
+    let final = (values[last - 1] + values[last])/2
     let tolerance = relative*0.01*abs(final) + (1 - relative)*1m
     let outside = first - 1
     let k = last
@@ -216,7 +225,8 @@ while segment lt 3
       let bias_cycles = max(bias_cycles, wait)
     end
     if segment eq 2
-      let wake_final = values[pd_cycles + segment_cycles - 1]
+      let wake_last = pd_cycles + segment_cycles - 1
+      let wake_final = (values[wake_last - 1] + values[wake_last])/2
       if abs(wake_final - final) gt tolerance
         echo "error: $quantity ends the wake segment at $&wake_final and the last one at $&final"
         quit 1

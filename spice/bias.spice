@@ -5,6 +5,7 @@ XM1 pdb pd vdda vdda sg13_lv_pmos w=0.5u l=0.3u  ; inverter
 XM2 pdb pd vss vss sg13_lv_nmos w=0.5u l=0.3u  ; inverter
 XM3 vbp pdb vdda vdda sg13_lv_pmos w=4u l=0.3u  ; switch, carries the pin current in power-down
 XM4 vbn pd vss vss sg13_lv_nmos w=1u l=0.3u  ; switch
+XM26 idac pd vss vss sg13_lv_nmos w=0.15u l=40u  ; keeper, near the replica's 0.5 uA at every corner, holds idac within 15 mV of its level
 
 * REFERENCE
 XM5 ibias ibias vdda vdda sg13_lv_pmos w=1u l=1u m=5  ; 5 uA at 5 vbp units

@@ -1,6 +1,8 @@
 Wake-up sequence on a stand-in with known settling
 * expect pd_hits 0 0
 * expect pd_current_ua 110 0.05
+* expect pd_analog_ua 105 0.05
+* expect pd_digital_ua 5 0.01
 * expect wake_bias_cycles 20 0
 * expect wake_dac_cycles 14 0
 * expect coarse_bias_cycles 17 0
@@ -8,7 +10,7 @@ Wake-up sequence on a stand-in with known settling
 * expect fine_bias_cycles 8 0
 * expect fine_dac_cycles 12 0
 * expect dac_fine_ua 0.39 0.01
-* expect decisions 129 0
+* expect decisions 159 0
 * expect errors 0 0
 .include standin.spice
 .include ../../benches/fixture.inc
