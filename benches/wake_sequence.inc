@@ -12,10 +12,16 @@ save hit vddd pd range vdda#branch vddd#branch xdut.idac xdut.vbn xdut.vbp xdut.
 * SEQUENCE
 * pd is high for the first cycles, then fine, coarse and fine segments follow. Even
 * cycles carry a hit (3.5 mV fine, 9.5 mV coarse), odd ones none (0.5 mV fine, 6.5 mV coarse).
+* Each segment is long enough for the slowest settling seen at a CI corner (39, 50 and 23
+* cycles) and the tail that judges it.
 let pd_cycles = 20
-let segment_cycles = 70
 let tail_cycles = 6
-let cycles = pd_cycles + 3*segment_cycles
+let starts = vector(4)
+let starts[0] = pd_cycles
+let starts[1] = starts[0] + 50
+let starts[2] = starts[1] + 62
+let starts[3] = starts[2] + 40
+let cycles = starts[3]
 let supply = @vdda[dc]
 let strobe = 0
 let signal = 0
@@ -34,8 +40,8 @@ let strobe_end = strobe[2] + strobe[3] + strobe[5]
 let read_offset = strobe_end + (cycle - strobe_end)/2
 let sample_offset = strobe[2] - 1n
 let release = pd_cycles*cycle
-let coarse_start = (pd_cycles + segment_cycles)*cycle
-let fine_start = (pd_cycles + 2*segment_cycles)*cycle
+let coarse_start = starts[1]*cycle
+let fine_start = starts[2]*cycle
 let stop = cycles*cycle
 
 alter @vpd[pulse] = [ $&supply 0 $&release 1n 1n 1 2 ]
@@ -61,10 +67,8 @@ while k < cycles
   if k - 2*floor(k/2) eq 1
     let level = 0.5m
   end
-  if k ge pd_cycles + segment_cycles
-    if k lt pd_cycles + 2*segment_cycles
-      let level = level + 6m
-    end
+  if (k ge starts[1]) and (k lt starts[2])
+    let level = level + 6m
   end
   let base = 8*k
   let inputs_p[base] = start
@@ -133,7 +137,7 @@ while k < cycles
     let samples_$quantity = values
   end
   let pd_wanted = k lt pd_cycles
-  let range_wanted = (k ge pd_cycles + segment_cycles) and (k lt pd_cycles + 2*segment_cycles)
+  let range_wanted = (k ge starts[1]) and (k lt starts[2])
   let pd_level = missing
   let range_level = missing
   meas tran pd_level find v(pd) at=$&at
@@ -196,8 +200,8 @@ let errors = 0
 let judged = 0
 let segment = 0
 while segment lt 3
-  let first = pd_cycles + segment*segment_cycles
-  let last = first + segment_cycles - 1
+  let first = starts[segment]
+  let last = starts[segment + 1] - 1
   let dac_cycles = 0
   let bias_cycles = 0
   foreach quantity dac idac vbn vbp vcm vcmb
@@ -225,7 +229,7 @@ while segment lt 3
       let bias_cycles = max(bias_cycles, wait)
     end
     if segment eq 2
-      let wake_last = pd_cycles + segment_cycles - 1
+      let wake_last = starts[1] - 1
       let wake_final = (values[wake_last - 1] + values[wake_last])/2
       if abs(wake_final - final) gt tolerance
         echo "error: $quantity ends the wake segment at $&wake_final and the last one at $&final"
@@ -264,8 +268,8 @@ while segment lt 3
   let segment = segment + 1
 end
 
-let fine_ua = 1e6*abs(samples_dac[pd_cycles + segment_cycles - 1])
-let coarse_ua = 1e6*abs(samples_dac[pd_cycles + 2*segment_cycles - 1])
+let fine_ua = 1e6*abs(samples_dac[starts[1] - 1])
+let coarse_ua = 1e6*abs(samples_dac[starts[2] - 1])
 echo "dac_fine_ua = $&fine_ua"
 echo "dac_coarse_ua = $&coarse_ua"
 echo "decisions = $&judged"

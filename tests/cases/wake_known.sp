@@ -10,7 +10,7 @@ Wake-up sequence on a stand-in with known settling
 * expect fine_bias_cycles 8 0
 * expect fine_dac_cycles 12 0
 * expect dac_fine_ua 0.39 0.01
-* expect decisions 159 0
+* expect decisions 101 0
 * expect errors 0 0
 .include standin.spice
 .include ../../benches/fixture.inc
