@@ -354,3 +354,29 @@ and each array has end dummies instead of a full ring.
 A schematic trial with C2 at 100 fF and no CF gave a chain gain of 92 at fast, but 0.42 %
 settling at slow and 250.5 uV of noise at ff 1.08 V 85 C, and with CF at 12 or 23 fF the
 settling rose to 0.82 and 1.58 %. C2 stays at 50 fF.
+
+Wake-up and range changes
+-------------------------
+
+The figures here are from the schematic (``signoff sim signoff/sinzero.toml wake --corner C``)
+before the drawn core was merged, in cycles of 50 ns after the event.
+
+- After power-down an undecided latch left q and qb both high and the flip-flop stored a hit.
+  Its D is now q AND NOT qb from one sg13g2_nor2b_1 (A = qb, B_N = q), so no hit is stored
+  until the latch decides. The wake bench saw no hit while pd was high at any CI corner.
+- During pd nothing held idac, which floated about 0.28 V above its level, and the DAC current
+  then took about 40 cycles to come back at tt. A keeper (NMOS 0.15/40 um, gated by pd) sinks
+  about the replica's current and holds idac within 3 to 13 mV of its level. The DAC then
+  settles within 1 % in 19 to 27 cycles after pd falls, and vcm and vcmb within 1 mV in 27 to
+  39 cycles.
+- A range change still takes 38 to 50 cycles after range rises (worst at fast) and 16 to 23
+  after it falls. It is idac's capacitance over the DAC diode's transconductance, and it was
+  not changed. The calibration logic must wait 64 cycles at 20 MS/s (3.2 us) after pd falls and
+  after every range change, and the wake rows hold each settling to that wait.
+- In power-down the discriminator draws 5.5 to 6.2 uA from vdda (the reference's 5 uA and
+  the keeper), and 15 to 21 uA from vddd while the bench's phase clocks keep running.
+- The first full wake run read every decision wrong at slow. That run predated the shorter
+  flip-flop clock, so hit had not yet changed where the bench reads it. With both changes
+  merged the bench reads every decision at slow correctly (see the README's results).
+- The first wake bench ran 230 cycles and took 1240 to 1500 CPU-s a corner. Its segments are
+  now sized from the settling above plus the six-cycle tail that judges it, 172 cycles in all.
