@@ -136,8 +136,9 @@ drawn core.
      - A range change moved idac by 55 mV with a 400 ns time constant, and the first coarse
        cycle read 3.4 mV against 8.3 mV settled.
      - medium
-     - Mended in the bias block where a small change did it, and the rest is measured and
-       waited out by the calibration logic.
+     - Not changed in the circuit, because the time constant is idac's capacitance over the
+       DAC diode's transconductance. The settling is measured, and the calibration logic
+       waits 64 cycles at 20 MS/s after every range change.
      - ``wake`` bench (range settling rows, in cycles at 20 MS/s).
    * - D4
      - The latch tail had 0.10 to 0.14 V across it against a vdsat of 0.148 V at slow, and
@@ -173,8 +174,9 @@ drawn core.
        so a search started after a short wait ends 4 to 14 LSB off without raising
        cal_saturated.
      - high
-     - idac is held near its level during pd, the wake bench reads the DAC's differential
-       current until it is within 1 % of final, and the calibration logic waits that long.
+     - A keeper holds idac near its level during pd. The wake bench reads the DAC's
+       differential current until it is within 1 % of final, and the calibration logic waits
+       64 cycles at 20 MS/s.
      - ``wake`` bench (pd settling row, in cycles at 20 MS/s).
    * - D9
      - Narrowing A1's calibrate bandwidth for noise would use the settling margin, and no
