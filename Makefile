@@ -45,6 +45,9 @@ layout-png: build/layout/core.gds
 # Outside CI: each block's shortest bench at the corners that the specification's ranges allow
 CROSSINGS := signoff/crossings/crossings.toml
 crossings: check-tools
+	mkdir -p build/crossings
+	git rev-parse --short HEAD > build/crossings/commit
+	git status --porcelain --untracked-files=no | grep -q . && echo dirty >> build/crossings/commit || true
 	-$(SIGNOFF) sim $(CROSSINGS) function overload settling noise hit_timing wake --samples 0 \
 	  --corner ss_hot,ff_low_hot,ff_low_cold,tt_wcs,tt_bcs --out build/crossings/blocks
 	-$(SIGNOFF) sim $(CROSSINGS) threshold --corner ss_hot,ff_cold,ff_low_cold --out build/crossings/threshold

@@ -28,8 +28,10 @@ test or run named in the last column is the one that covers the finding now.
      - high
      - The DAC unit comes from a gm replica of an A1 input device, driven by a small rppd
        divider voltage, so the LSB follows gm1.
-     - ``threshold`` bench at the three CI corners (row fine_threshold). The run at ss 85 C
-       and ff -20 C is listed under corner_crossings in signoff/pending.
+     - ``threshold`` bench at the three CI corners (row fine_threshold), and at ss 85 C,
+       ff 1.32 V -20 C and ff 1.08 V -20 C by ``make crossings`` (doc/crossings.md). The cold
+       fast crossings miss after a 40 mV step of the pixel reset level and are listed in
+       signoff/pending.
    * - R3
      - A single reset TG sized to conduct at ss, 1.08 V, -20 C injects 0.15 to 0.29 mV of
        mismatched charge at the input.
