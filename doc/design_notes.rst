@@ -380,3 +380,22 @@ before the drawn core was merged, in cycles of 50 ns after the event.
   merged the bench reads every decision at slow correctly (see the README's results).
 - The first wake bench ran 230 cycles and took 1240 to 1500 CPU-s a corner. Its segments are
   now sized from the settling above plus the six-cycle tail that judges it, 172 cycles in all.
+
+Threshold after a pixel reset step at cold fast corners
+--------------------------------------------------------
+
+The threshold bench now alternates the pixel reset level between -20 and +20 mV from cycle
+to cycle. At the CI corners the fine threshold at mid code reads 1.70 to 2.30 mV over the
+three reset levels (extracted core, ``signoff sim signoff/sinzero.toml threshold --corner
+tt,slow,fast``). ``make crossings`` found two misses (doc/crossings.md):
+
+- ff 1.32 V -20 C reads 1.33 mV at -20 mV after a +20 mV cycle, 1.77 mV at 0 and 2.23 mV at
+  +20 mV after -20 mV.
+- ff 1.08 V -20 C reads 1.42, 1.67 and 1.98 mV.
+
+The error is nearly linear in the step and of opposite sign for the two orders, so it is a
+memory of the previous cycle's reset level, not a gain difference between the phases (the
+first cut's static -20 and +20 mV offsets moved the threshold by 0.03 mV at tt). Halving CA to
+23 fF in a copy (layout rebuilt and extracted) gave 1.30 mV at ff 1.32 V -20 C, so A1's
+calibrate settling is not the cause. The source is not found yet. The miss is listed in
+signoff/pending with its figures.
