@@ -48,7 +48,7 @@ crossings: check-tools
 	mkdir -p build/crossings
 	git rev-parse --short HEAD > build/crossings/commit
 	git status --porcelain --untracked-files=no | grep -q . && echo dirty >> build/crossings/commit || true
-	-$(SIGNOFF) sim $(CROSSINGS) function overload settling noise hit_timing wake --samples 0 \
+	-$(SIGNOFF) sim $(CROSSINGS) function overload settling noise hit_timing wake_pd wake_range --samples 0 \
 	  --corner ss_hot,ff_low_hot,ff_low_cold,tt_wcs,tt_bcs --out build/crossings/blocks
 	-$(SIGNOFF) sim $(CROSSINGS) threshold --corner ss_hot,ff_cold,ff_low_cold --out build/crossings/threshold
 	-$(SIGNOFF) sim $(CROSSINGS) function hit_timing --corner ff_cold --out build/crossings/clocks

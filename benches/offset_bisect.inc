@@ -7,6 +7,7 @@ save hit vddd xdut.latp xdut.latn
 * an operating point. Vectors made after an analysis vanish with the next one, so every
 * vector that outlives an analysis is made here first.
 let cycle = 100n
+let missing = 1e30
 let bracket = 0.5m
 let check = 10u
 let resolution_wanted = 20u
@@ -77,10 +78,18 @@ while done eq 0
 
   let t_read = start + 99n
   let t_strobe = start + 87.9n
+  let hit_level = missing
+  let supply_level = missing
+  let latch_p = missing
+  let latch_n = missing
   meas tran hit_level find v(hit) at=$&t_read
   meas tran supply_level find v(vddd) at=$&t_read
   meas tran latch_p find v(xdut.latp) at=$&t_strobe
   meas tran latch_n find v(xdut.latn) at=$&t_strobe
+  if (hit_level eq missing) or (supply_level eq missing) or (latch_p eq missing) or (latch_n eq missing)
+    echo "error: cycle $&k was not simulated"
+    quit 1
+  end
   let decided = hit_level gt supply_level/2
   if k lt 2
     let decisions[k] = decided

@@ -12,16 +12,35 @@ save hit vddd pd range vdda#branch vddd#branch xdut.idac xdut.vbn xdut.vbp xdut.
 * SEQUENCE
 * pd is high for the first cycles, then fine, coarse and fine segments follow. Even
 * cycles carry a hit (3.5 mV fine, 9.5 mV coarse), odd ones none (0.5 mV fine, 6.5 mV coarse).
-* Each segment is long enough for the slowest settling seen at a CI corner (39, 50 and 23
-* cycles) and the tail that judges it.
-let pd_cycles = 20
+* The deck's wake_part chooses the sequence. Part 1 is pd for 20 cycles and one fine segment.
+* Part 2 starts in fine range from the operating point, then sets range and clears it again.
+* The two parts are separate runs, so they can run side by side. Each segment is long enough
+* for the slowest settling seen at a CI corner (39, 50 and 23 cycles) and the tail that judges
+* it.
+let part = @vwake_part[dc]
 let tail_cycles = 6
 let starts = vector(4)
-let starts[0] = pd_cycles
-let starts[1] = starts[0] + 50
-let starts[2] = starts[1] + 62
-let starts[3] = starts[2] + 40
-let cycles = starts[3]
+if part eq 1
+  let pd_cycles = 20
+  let segments = 1
+  let starts[0] = pd_cycles
+  let starts[1] = starts[0] + 50
+  let starts[2] = starts[1] + 1
+  let starts[3] = starts[2] + 1
+end
+if part eq 2
+  let pd_cycles = 0
+  let segments = 3
+  let starts[0] = 0
+  let starts[1] = starts[0] + 10
+  let starts[2] = starts[1] + 62
+  let starts[3] = starts[2] + 32
+end
+if (part ne 1) and (part ne 2)
+  echo "error: wake_part must be 1 (power-down) or 2 (range changes)"
+  quit 1
+end
+let cycles = starts[segments]
 let supply = @vdda[dc]
 let strobe = 0
 let signal = 0
@@ -44,19 +63,23 @@ let coarse_start = starts[1]*cycle
 let fine_start = starts[2]*cycle
 let stop = cycles*cycle
 
-alter @vpd[pulse] = [ $&supply 0 $&release 1n 1n 1 2 ]
-let range_steps = vector(10)
-let range_steps[0] = 0
-let range_steps[1] = 0
-let range_steps[2] = coarse_start
-let range_steps[3] = 0
-let range_steps[4] = coarse_start + 1n
-let range_steps[5] = supply
-let range_steps[6] = fine_start
-let range_steps[7] = supply
-let range_steps[8] = fine_start + 1n
-let range_steps[9] = 0
-alter @vrange[pwl] = range_steps
+if pd_cycles gt 0
+  alter @vpd[pulse] = [ $&supply 0 $&release 1n 1n 1 2 ]
+end
+if segments eq 3
+  let range_steps = vector(10)
+  let range_steps[0] = 0
+  let range_steps[1] = 0
+  let range_steps[2] = coarse_start
+  let range_steps[3] = 0
+  let range_steps[4] = coarse_start + 1n
+  let range_steps[5] = supply
+  let range_steps[6] = fine_start
+  let range_steps[7] = supply
+  let range_steps[8] = fine_start + 1n
+  let range_steps[9] = 0
+  alter @vrange[pwl] = range_steps
+end
 
 * pixel steps, four corners a cycle
 let inputs_p = vector(8*cycles)
@@ -67,7 +90,7 @@ while k < cycles
   if k - 2*floor(k/2) eq 1
     let level = 0.5m
   end
-  if (k ge starts[1]) and (k lt starts[2])
+  if (segments eq 3) and (k ge starts[1]) and (k lt starts[2])
     let level = level + 6m
   end
   let base = 8*k
@@ -137,7 +160,7 @@ while k < cycles
     let samples_$quantity = values
   end
   let pd_wanted = k lt pd_cycles
-  let range_wanted = (k ge starts[1]) and (k lt starts[2])
+  let range_wanted = (segments eq 3) and (k ge starts[1]) and (k lt starts[2])
   let pd_level = missing
   let range_level = missing
   meas tran pd_level find v(pd) at=$&at
@@ -171,22 +194,24 @@ end
 
 * POWER-DOWN
 * The reference pin still draws its 5 uA from vdda, and the bench's clocks keep running.
-let from = release/2
-let pd_analog = missing
-let pd_digital = missing
-meas tran pd_analog avg analog_current from=$&from to=$&release
-meas tran pd_digital avg digital_current from=$&from to=$&release
-if (pd_analog eq missing) or (pd_digital eq missing)
-  echo "error: no supply current in power-down"
-  quit 1
+if pd_cycles gt 0
+  let from = release/2
+  let pd_analog = missing
+  let pd_digital = missing
+  meas tran pd_analog avg analog_current from=$&from to=$&release
+  meas tran pd_digital avg digital_current from=$&from to=$&release
+  if (pd_analog eq missing) or (pd_digital eq missing)
+    echo "error: no supply current in power-down"
+    quit 1
+  end
+  let pd_analog_ua = 1e6*pd_analog
+  let pd_digital_ua = 1e6*pd_digital
+  let pd_current_ua = pd_analog_ua + pd_digital_ua
+  echo "pd_analog_ua = $&pd_analog_ua"
+  echo "pd_digital_ua = $&pd_digital_ua"
+  echo "pd_current_ua = $&pd_current_ua"
+  echo "pd_hits = $&pd_hits"
 end
-let pd_analog_ua = 1e6*pd_analog
-let pd_digital_ua = 1e6*pd_digital
-let pd_current_ua = pd_analog_ua + pd_digital_ua
-echo "pd_analog_ua = $&pd_analog_ua"
-echo "pd_digital_ua = $&pd_digital_ua"
-echo "pd_current_ua = $&pd_current_ua"
-echo "pd_hits = $&pd_hits"
 
 * SETTLING
 * The mean of a segment's last two samples, one with a hit and one without, stands for its
@@ -199,7 +224,7 @@ end
 let errors = 0
 let judged = 0
 let segment = 0
-while segment lt 3
+while segment lt segments
   let first = starts[segment]
   let last = starts[segment + 1] - 1
   let dac_cycles = 0
@@ -250,10 +275,13 @@ while segment lt 3
   end
 
   let cycles_here = max(dac_cycles, bias_cycles)
-  if segment eq 0
+  if (segment eq 0) and (part eq 1)
     echo "wake_dac_cycles = $&dac_cycles"
     echo "wake_bias_cycles = $&bias_cycles"
     echo "wake_cycles = $&cycles_here"
+  end
+  if (segment eq 0) and (part eq 2)
+    echo "start_cycles = $&cycles_here"
   end
   if segment eq 1
     echo "coarse_dac_cycles = $&dac_cycles"
@@ -269,9 +297,11 @@ while segment lt 3
 end
 
 let fine_ua = 1e6*abs(samples_dac[starts[1] - 1])
-let coarse_ua = 1e6*abs(samples_dac[starts[2] - 1])
 echo "dac_fine_ua = $&fine_ua"
-echo "dac_coarse_ua = $&coarse_ua"
+if segments eq 3
+  let coarse_ua = 1e6*abs(samples_dac[starts[2] - 1])
+  echo "dac_coarse_ua = $&coarse_ua"
+end
 echo "decisions = $&judged"
 echo "errors = $&errors"
 .endc

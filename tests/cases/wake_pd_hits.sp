@@ -8,5 +8,6 @@ Wake-up sequence on a stand-in that keeps deciding in power-down
 .param code=32 rng=0 calbit=0 pixoff=0 sig1=0 sig2=0 per1=1 per2=1
 .param pd_clears=0
 
+Vwake_part wake_part 0 1
 .include ../../benches/wake_sequence.inc
 .end

@@ -9,5 +9,6 @@ Wake-up sequence on a stand-in whose bias levels wake too slowly for the run
 .param code=32 rng=0 calbit=0 pixoff=0 sig1=0 sig2=0 per1=1 per2=1
 .param tau_wake=3u
 
+Vwake_part wake_part 0 1
 .include ../../benches/wake_sequence.inc
 .end
