@@ -399,3 +399,24 @@ first cut's static -20 and +20 mV offsets moved the threshold by 0.03 mV at tt).
 23 fF in a copy (layout rebuilt and extracted) gave 1.30 mV at ff 1.32 V -20 C, so A1's
 calibrate settling is not the cause. The source is not found yet. The miss is listed in
 signoff/pending with its figures.
+
+Run time with the drawn core
+----------------------------
+
+The extracted core costs 1.38 times the schematic's CPU time per simulated cycle in the
+function bench at tt and 1.49 times in the settling bench at slow, above the 1.2 that the plan
+assumed. The first clean-clone ``.ci/run`` with the drawn core took 37 minutes on 8 cores and
+170 CPU-minutes. signoff starts the runs in the order of the rows, and the wake bench's rows
+come last, so its three runs of about 960 CPU-s each started 12 minutes in and set the end.
+
+- The wake bench is now two decks, power-down (70 cycles) and range changes (110 cycles),
+  which run side by side.
+- One offset run costs about 60 CPU-s on the extracted core with mismatch (nine or ten
+  cycles, because the interpolated estimate misses by the latch's own offset), so the 90 runs
+  are about 90 CPU-minutes.
+
+The same run lost slow sample 23 of the offset bench, whose first operating point failed
+("Transient op failed, timestep too small"), which voided residual_offset. With
+``rshunt=1e11`` instead of ``1e12`` (10 pA/V on every node, against about 7 nA in the quarter
+cell) the sample converged and gave 0.117 mV in four cycles, as default gmin stepping also
+did. The configuration now sets ``rshunt=1e11``.

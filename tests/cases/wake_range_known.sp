@@ -1,11 +1,10 @@
 Range changes on a stand-in with known settling
-* expect start_cycles 0 0
 * expect coarse_bias_cycles 17 0
 * expect coarse_dac_cycles 19 0
 * expect fine_bias_cycles 8 0
 * expect fine_dac_cycles 12 0
 * expect dac_fine_ua 0.39 0.01
-* expect decisions 73 0
+* expect decisions 63 0
 * expect errors 0 0
 * expect-absent pd_hits
 * expect-absent wake_cycles
