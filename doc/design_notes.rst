@@ -379,7 +379,11 @@ before the drawn core was merged, in cycles of 50 ns after the event.
   flip-flop clock, so hit had not yet changed where the bench reads it. With both changes
   merged the bench reads every decision at slow correctly (see the README's results).
 - The first wake bench ran 230 cycles and took 1240 to 1500 CPU-s a corner. Its segments are
-  now sized from the settling above plus the six-cycle tail that judges it, 172 cycles in all.
+  now sized from the settling above plus the six-cycle tail that judges it, and it runs as two
+  decks: wake_pd (pd, then 50 fine cycles) and wake_range (16 cycles to leave the operating
+  point, 62 coarse and 32 fine). A first cut of wake_range judged its first 10 cycles from the
+  operating point and failed at every corner, because the DAC current drifts by about 2 % as
+  it leaves the operating point. Those cycles are now a warm-up that is not judged.
 
 Threshold after a pixel reset step at cold fast corners
 --------------------------------------------------------

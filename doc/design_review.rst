@@ -162,8 +162,9 @@ drawn core.
      - One offset run cost about 85 CPU-s against 40 planned, 120 of CI's 157 CPU-minutes.
      - medium
      - The offset bench interpolates the trip point from two cycles at +-0.5 mV and confirms
-       it 10 uV either side, five cycles in all, with bisection only on a miss. The threshold
-       and supply benches are shorter.
+       it 10 uV either side, four cycles in all, with bisection to 20 uV on a miss. The
+       threshold and supply benches are shorter, and the wake bench runs as two decks side by
+       side. CI still took 32.6 minutes with the drawn core.
      - CI run time in the README. Stand-in cases offset_known and offset_confirmed.
    * - D7
      - A 20 mV overload moves the next decision by about 0.37 mV at slow at 20 MS/s, because
