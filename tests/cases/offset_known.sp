@@ -1,5 +1,8 @@
 Offset bisection on a stand-in with a known trip point
-* expect residual_mv 0.237 0.010
+* The trip point is 0.237 mV and the latch-level estimate 0.337 mV, so the checks do not confirm it, and
+* bisection of -0.5 to 0.327 mV ends on 0.2365 to 0.2495 mV, worked out by hand.
+* expect residual_mv 0.2430078 0.0001
+* expect cycles 10 0
 * expect confirmed 0 0
 * expect analog_mv 0.337 0.002
 * expect chain_gain 120 0.5

@@ -1,10 +1,12 @@
 Threshold search on a stand-in with a known offset and pixel-offset leak
+* The trip points are 1.835, 2.035 and 2.235 mV. Seven halvings of 0 to 4 mV leave them in
+* brackets whose midpoints are worked out by hand below.
 * expect found_code 13 0
 * expect mid_code 29 0
 * expect-count fine_mid_mv 3
-* expect-nth fine_mid_mv 1 1.835 0.016
-* expect-nth fine_mid_mv 2 2.035 0.016
-* expect-nth fine_mid_mv 3 2.235 0.016
+* expect-nth fine_mid_mv 1 1.828125 0.0005
+* expect-nth fine_mid_mv 2 2.046875 0.0005
+* expect-nth fine_mid_mv 3 2.234375 0.0005
 * expect resolution_uv 31.25 0.01
 .include standin.spice
 .include ../../benches/fixture.inc
