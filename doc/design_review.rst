@@ -84,8 +84,9 @@ test or run named in the last column is the one that covers the finding now.
        the signal by altering its source, so the circuit is never read again. A run here
        showed that the kit's mismatch is drawn again on reset after setseed, and kept after
        .option seed, which signoff sets.
-     - ``offset`` bench reads the drawn threshold shifts of A1's and the latch's input pairs
-       before the first cycle and after the last (row offset_same_circuit).
+     - ``offset`` bench reads the drawn threshold shifts of the latch's and the buffer's input
+       devices before the first cycle and after the last (row offset_same_circuit). A1's
+       devices are renumbered in the extracted core and cannot be read by name.
    * - C2
      - Codes 16, 32 and 63 miss a DAC whose bits 0 and 3 are swapped, negative thresholds and
        the x4 ratio.
@@ -133,7 +134,7 @@ drawn core.
      - high
      - The flip-flop's D is q AND NOT qb in one sg13g2 cell, so an undecided latch reads as
        no hit.
-     - ``wake`` bench (rows on hits while pd is high and wrong decisions once settled).
+     - ``wake_pd`` bench (rows wake_pd_hits and wake_decisions).
    * - D3
      - A range change moved idac by 55 mV with a 400 ns time constant, and the first coarse
        cycle read 3.4 mV against 8.3 mV settled.
@@ -141,7 +142,8 @@ drawn core.
      - Not changed in the circuit, because the time constant is idac's capacitance over the
        DAC diode's transconductance. The settling is measured, and the calibration logic
        waits 64 cycles at 20 MS/s after every range change.
-     - ``wake`` bench (range settling rows, in cycles at 20 MS/s).
+     - ``wake_range`` bench (rows wake_after_coarse, wake_after_fine and range_decisions, in
+       cycles at 20 MS/s).
    * - D4
      - The latch tail had 0.10 to 0.14 V across it against a vdsat of 0.148 V at slow, and
        carried 10.7 uA instead of 16 at ss 85 C, which slowed the decision.
@@ -180,7 +182,7 @@ drawn core.
      - A keeper holds idac near its level during pd. The wake bench reads the DAC's
        differential current until it is within 1 % of final, and the calibration logic waits
        64 cycles at 20 MS/s.
-     - ``wake`` bench (pd settling row, in cycles at 20 MS/s).
+     - ``wake_pd`` bench (row wake_after_pd, in cycles at 20 MS/s).
    * - D9
      - Narrowing A1's calibrate bandwidth for noise would use the settling margin, and no
        bench moved C1 by the 130 mV that two pixels 40 mV apart give.
