@@ -6,7 +6,7 @@ CORNER  ?= tt
 
 MAGICRC  = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: sim check-tools unit signoff test lock crossings clean layout layout-png
+.PHONY: sim check-tools unit signoff test lock crossings clean layout layout-png calibration
 
 sim: check-tools
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
@@ -54,6 +54,11 @@ crossings: check-tools
 	-$(SIGNOFF) sim $(CROSSINGS) function hit_timing --corner ff_cold --out build/crossings/clocks
 	tclsh scripts/crossings.tcl > build/crossings/crossings.md
 	cp build/crossings/crossings.md doc/crossings.md
+
+# Start-up calibration on the model for one parameter file (PARAMS=FILE, NOISE_UV=X to override)
+calibration:
+	@test -n "$(PARAMS)" || { echo "error: give the parameter file as PARAMS=FILE"; exit 1; }
+	tclsh model/calibration.tcl $(PARAMS) build/calibration $(if $(NOISE_UV),--noise-uv $(NOISE_UV))
 
 lock:
 	$(SIGNOFF) lock
