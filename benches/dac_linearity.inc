@@ -62,6 +62,10 @@ while point < 129
     let code = 16
   end
   let trips[point] = (code - 16)*nominal[range_bit] - imbalance[point]/slope
+  let trip_mv = 1000*trips[point]
+  if point lt 128
+    echo "code $&code range $&range_bit trip $&trip_mv mV"
+  end
   let point = point + 1
 end
 
