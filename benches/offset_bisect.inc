@@ -9,7 +9,7 @@ save hit vddd xdut.latp xdut.latn
 let cycle = 100n
 let missing = 1e30
 let bracket = 0.5m
-let check = 10u
+let step = 80u
 let resolution_wanted = 20u
 let cycles_most = 14
 let low = -bracket
@@ -25,7 +25,7 @@ let levels = vector(2)
 let decisions = vector(2)
 let gain = 0
 let analog = 0
-let confirmed = 0
+let direction = 0
 let done = 0
 let redrawn = 0
 let residual = 0
@@ -42,20 +42,24 @@ let drawn[2] = @n.xdut.xbuffer.xm1.nsg13_lv_nmos[delvto]
 let drawn[3] = @n.xdut.xbuffer.xm2.nsg13_lv_nmos[delvto]
 
 * Cycles 0 and 1 at -0.5 and +0.5 mV give the trip point by interpolating the latch's input
-* levels, where the chain is still nearly linear, and cycles 2 and 3 confirm it 10 uV below
-* and above. The latch's own offset is not in that estimate, so a miss is common, and falls
-* back to bisection of the bracket that the decisions leave, down to 20 uV. The operating point
-* is the calibrate state, so cycle 0 needs no warm-up before it.
+* levels, where the chain is still nearly linear. The latch's own offset and kickback are not
+* in that estimate, which misses by some 20 to 400 uV (about 150 uV at fast), so cycle 2 tries
+* the estimate and cycle 3 a point 80 uV beyond it on the side that cycle 2 found. From there
+* the bracket that the decisions leave is bisected down to 20 uV. The operating point is the
+* calibrate state, so cycle 0 needs no warm-up before it.
 while done eq 0
   let trial = -bracket
   if k eq 1
     let trial = bracket
   end
   if k eq 2
-    let trial = analog - check
+    let trial = analog
   end
   if k eq 3
-    let trial = analog + check
+    let trial = analog + direction*step
+    if (trial le low) or (trial ge high)
+      let trial = (low + high)/2
+    end
   end
   if k gt 3
     let trial = (low + high)/2
@@ -122,11 +126,11 @@ while done eq 0
       let low = trial
     end
   end
-  if k eq 3
-    let confirmed = (high - low) le (2*check + 1e-9)
+  if k eq 2
+    let direction = 1 - 2*decided
   end
   let k = k + 1
-  if (k gt 3) and ((high - low) le (resolution_wanted + 1e-9))
+  if (k gt 2) and ((high - low) le (resolution_wanted + 1e-9))
     let done = 1
   end
   if (done eq 0) and (k ge cycles_most)
@@ -149,7 +153,8 @@ let residual = 1000*(low + high)/2
 let analog_residual = 1000*analog
 let resolution = 1e6*(high - low)
 echo "cycles = $&k"
-echo "confirmed = $&confirmed"
+let estimate_error = 1e6*((low + high)/2 - analog)
+echo "estimate_error_uv = $&estimate_error"
 echo "resolution_uv = $&resolution"
 echo "chain_gain = $&gain"
 echo "analog_mv = $&analog_residual"

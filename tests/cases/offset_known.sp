@@ -1,9 +1,10 @@
 Offset bisection on a stand-in with a known trip point
-* The trip point is 0.237 mV and the latch-level estimate 0.337 mV, so the checks do not confirm it, and
-* bisection of -0.5 to 0.327 mV ends on 0.2365 to 0.2495 mV, worked out by hand.
-* expect residual_mv 0.2430078 0.0001
+* The trip point is 0.237 mV and the latch-level estimate 0.337 mV. The estimate and the point
+* 80 uV below it both give a hit, so bisection of -0.5 to 0.257 mV ends on 0.2333 to 0.2452 mV
+* after ten cycles, worked out by hand.
+* expect residual_mv 0.2392578 0.0005
 * expect cycles 10 0
-* expect confirmed 0 0
+* expect estimate_error_uv -97.74 0.5
 * expect analog_mv 0.337 0.002
 * expect chain_gain 120 0.5
 * expect redrawn_uv 0 0
