@@ -120,7 +120,7 @@ if {[figure $log reset_checks] == 0} {fail "the reset test checked nothing"}
 # VERILATOR
 set verilator [file join $dir verilator]
 file mkdir $verilator
-run [file join $verilator build.log] verilator --binary -j 1 --Mdir $verilator --top-module logic_tb \
+run [file join $verilator build.log] verilator --binary -j 1 --no-sched-zero-delay --Mdir $verilator --top-module logic_tb \
     -o logic_tb {*}$sources
 set verilator_failures 0
 set verilator_checks 0
