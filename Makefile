@@ -6,7 +6,7 @@ CORNER  ?= tt
 
 MAGICRC  = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: sim check-tools unit signoff test lock crossings clean layout layout-png
+.PHONY: sim check-tools unit signoff test lock crossings clean layout layout-png logic flow
 
 sim: check-tools
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
@@ -19,6 +19,13 @@ check-tools:
 
 unit: check-tools
 	tclsh tests/run.tcl
+
+# CALIBRATION LOGIC
+logic:
+	tclsh benches/logic.tcl
+
+flow:
+	tclsh flow/flow.tcl
 
 signoff: check-tools
 	@status=0; for config in $(CONFIGS); do \

@@ -59,7 +59,7 @@ module logic_reset_tb;
             if ((^{code, cal, cal_done, cal_saturated}) === 1'bx) begin
                 unknown++;
                 if (unknown <= 20)
-                    $display("unknown output at %0t ns: code %b cal %b cal_done %b cal_saturated %b",
+                    $display("unknown output at %0t: code %b cal %b cal_done %b cal_saturated %b",
                              $time, code, cal, cal_done, cal_saturated);
             end
         end
@@ -73,6 +73,7 @@ module logic_reset_tb;
     endtask
 
     initial begin
+        $timeformat(-9, 1, " ns", 12);
         #20 rst_n = 1'b0;
         #1 checking = 1'b1;
         cycles(4);

@@ -77,7 +77,7 @@ module logic_tb;
     task automatic fail(input string output_name, input int expected, input logic [5:0] seen);
         failures++;
         if (failures <= PRINTED_FAILURES)
-            $display("check failed at %0t ns: %s expected %0d seen %0d", $time, output_name, expected, seen);
+            $display("check failed at %0t: %s expected %0d seen %0d", $time, output_name, expected, seen);
     endtask
 
     task automatic check_outputs;
@@ -131,7 +131,7 @@ module logic_tb;
                 calibrations++;
                 if (want_found >= 0 && int'(found_after(6)) != want_found) begin
                     failures++;
-                    $display("check failed at %0t ns: found code expected %0d seen %0d",
+                    $display("check failed at %0t: found code expected %0d seen %0d",
                              $time, want_found, found_after(6));
                 end
             end
@@ -180,6 +180,7 @@ module logic_tb;
     endtask
 
     initial begin
+        $timeformat(-9, 1, " ns", 12);
         if ($test$plusargs("pattern")) pattern = 1'b1;
         void'($value$plusargs("want_found=%d", want_found));
         #60;

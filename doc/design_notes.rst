@@ -424,3 +424,19 @@ The same run lost slow sample 23 of the offset bench, whose first operating poin
 ``rshunt=1e11`` instead of ``1e12`` (10 pA/V on every node, against about 7 nA in the quarter
 cell) the sample converged and gave 0.117 mV in four cycles, as default gmin stepping also
 did. The configuration now sets ``rshunt=1e11``.
+
+Late hit in the calibration logic
+---------------------------------
+
+At 20 MS/s hit is valid 5 ns after the strobe at 44 ns, so the SDC gives it an input delay of
+49 ns against the 50 ns phi_cal clock. The first version of ``rtl/sinzero_cal.sv`` registered
+its outputs and took each step's decision from hit in the same cycle. After the stock flow the
+worst setup slack at the slow corner was -1.02 ns, on a path of eight cells from hit to
+cal_saturated. The repair in the flow did not shorten it.
+
+- Cause: synthesis does not see the late input, so it merged hit deep into the next-state
+  logic.
+- Fix: hit (and thr) now go straight into flip-flops, and code and cal_saturated are decoded
+  from registers, with the pending bit of the last step resolved from the stored hit. The edge
+  at which each output changes is the same. The slow corner's setup slack is then 0.46 ns on
+  hit's own flip-flop, and the outputs settle long before phi_amp.

@@ -19,101 +19,105 @@ module sinzero_cal #(
     localparam logic [5:0] IDLE_CODE = 6'd16;
     localparam logic [5:0] FIRST_TRIAL = 6'd32;
 
-    typedef enum logic [1:0] {IDLE, WAIT, SEARCH, DONE} state_t;
+    typedef enum logic [1:0] {IDLE, WAIT, SEARCH, DONE} phase_t;
 
-    state_t                state;
+    phase_t                phase;
     logic [WAIT_WIDTH-1:0] wait_count;
-    logic [5:0]            decisions;   // read in this step, less one
-    logic [5:0]            hits;        // among the first 63 decisions of the step
+    logic [5:0]            reads;       // decisions read in this step, modulo 64
+    logic [5:0]            count;       // hits read in this step, less the one in hit_last
+    logic [5:0]            tally;       // hits among the first 63 reads of the last step
     logic [5:0]            trial;       // bit under test, one-hot
+    logic [5:0]            pending;     // bit of the last step, until its decision is taken in
     logic [5:0]            found;
+    logic                  hit_last;
+    logic [4:0]            thr_last;
     logic                  range_last;
 
-    // {saturated, code} for a found code and threshold
-    function automatic logic [6:0] settle(input logic [5:0] result, input logic [4:0] threshold);
-        logic [6:0] total;
-        total = {1'b0, result} + {2'd0, threshold};
-        if (total[6]) settle = {1'b1, 6'd63};
-        else settle = {(result == 6'd0) || (result == 6'd63), total[5:0]};
-    endfunction
-
-    // STEP DECISION
-    // hit arrives late in the cycle at 20 MS/s, so it only selects between results prepared from
-    // registers and enables the hit count.
+    // OUTPUT DECODE
+    // hit settles about 1 ns before the edge at 20 MS/s, so it goes straight into a flip-flop and
+    // the outputs are decoded from registers. They settle long before phi_amp needs the code.
     logic       keep;
-    logic [5:0] found_kept;
-    logic [6:0] settled_kept;
-    logic [6:0] settled;
+    logic [5:0] result;
+    logic       overflow;
+    logic [5:0] total;
 
-    assign keep         = hits[5] || (hits == 6'd31 && hit);
-    assign found_kept   = found | trial;
-    assign settled_kept = settle(found_kept, thr);
-    assign settled      = settle(found, thr);
+    assign keep   = ({1'b0, tally} + {6'd0, hit_last}) >= 7'd32;
+    assign result = keep ? (found | pending) : found;
+    assign {overflow, total} = {1'b0, result} + {2'd0, thr_last};
+
+    assign cal      = (phase == WAIT) || (phase == SEARCH);
+    assign cal_done = (phase == DONE);
+
+    always_comb begin
+        code = IDLE_CODE;
+        cal_saturated = 1'b0;
+        case (phase)
+            WAIT:   code = FIRST_TRIAL;
+            SEARCH: code = result | trial;
+            DONE: begin
+                code = overflow ? 6'd63 : total;
+                cal_saturated = (result == 6'd0) || (result == 6'd63) || overflow;
+            end
+            default: ;
+        endcase
+    end
 
     // SEQUENCE
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state         <= IDLE;
-            wait_count    <= '0;
-            decisions     <= '0;
-            hits          <= '0;
-            trial         <= FIRST_TRIAL;
-            found         <= '0;
-            range_last    <= 1'b0;
-            code          <= IDLE_CODE;
-            cal           <= 1'b0;
-            cal_done      <= 1'b0;
-            cal_saturated <= 1'b0;
+            phase      <= IDLE;
+            wait_count <= '0;
+            reads      <= '0;
+            count      <= '0;
+            tally      <= '0;
+            trial      <= FIRST_TRIAL;
+            pending    <= '0;
+            found      <= '0;
+            hit_last   <= 1'b0;
+            thr_last   <= '0;
+            range_last <= 1'b0;
         end else begin
+            hit_last   <= hit;
+            thr_last   <= thr;
             range_last <= range;
 
             if (pd) begin
-                state         <= IDLE;
-                code          <= IDLE_CODE;
-                cal           <= 1'b0;
-                cal_done      <= 1'b0;
-                cal_saturated <= 1'b0;
-            end else if (state == IDLE || range != range_last) begin
-                state         <= WAIT;
-                wait_count    <= '0;
-                code          <= FIRST_TRIAL;
-                cal           <= 1'b1;
-                cal_done      <= 1'b0;
-                cal_saturated <= 1'b0;
+                phase <= IDLE;
+            end else if (phase == IDLE || range != range_last) begin
+                phase      <= WAIT;
+                wait_count <= '0;
             end else begin
-                case (state)
+                case (phase)
                     WAIT: begin
                         if (wait_count == WAIT_LAST) begin
-                            state     <= SEARCH;
-                            decisions <= '0;
-                            hits      <= '0;
-                            trial     <= FIRST_TRIAL;
-                            found     <= '0;
+                            phase   <= SEARCH;
+                            reads   <= '0;
+                            trial   <= FIRST_TRIAL;
+                            pending <= '0;
+                            found   <= '0;
                         end else begin
                             wait_count <= wait_count + 1'b1;
                         end
                     end
 
                     SEARCH: begin
-                        decisions <= decisions + 1'b1;
-                        if (decisions == 6'd63) begin
-                            hits  <= '0;
-                            trial <= trial >> 1;
-                            if (keep) found <= found_kept;
-                            if (trial[0]) begin
-                                state    <= DONE;
-                                cal      <= 1'b0;
-                                cal_done <= 1'b1;
-                                {cal_saturated, code} <= keep ? settled_kept : settled;
-                            end else begin
-                                code <= (keep ? found_kept : found) | (trial >> 1);
-                            end
-                        end else if (hit) begin
-                            hits <= hits + 1'b1;
+                        reads   <= reads + 1'b1;
+                        found   <= result;
+                        pending <= '0;
+                        if (reads == 6'd0) count <= '0;
+                        else count <= count + {5'd0, hit_last};
+                        if (reads == 6'd63) begin
+                            tally   <= count + {5'd0, hit_last};
+                            pending <= trial;
+                            trial   <= trial >> 1;
+                            if (trial[0]) phase <= DONE;
                         end
                     end
 
-                    DONE: {cal_saturated, code} <= settled;
+                    DONE: begin
+                        found   <= result;
+                        pending <= '0;
+                    end
 
                     default: ;
                 endcase

@@ -1,10 +1,10 @@
 #!/usr/bin/env tclsh
-# Runs every deck in tests/cases against its expectations and prints 'N passed, N failed'.
-# A deck states them in comment lines:
+# Runs every deck and Tcl script in tests/cases against its expectations and prints 'N passed,
+# N failed'. A case states them in comment lines, after '*' in a deck and after '#' in a script:
 #   * expect NAME VALUE TOLERANCE    the last printed 'NAME = number' lies within TOLERANCE
 #   * expect-nth NAME N VALUE TOL    the Nth printed NAME lies within TOL of VALUE
 #   * expect-count NAME COUNT        NAME is printed exactly COUNT times
-#   * expect-error TEXT              ngspice printed a line holding 'error' and TEXT
+#   * expect-error TEXT              the run printed a line holding 'error' and TEXT
 #   * expect-absent NAME             NAME is never printed
 # A case listed in tests/known_misses is still run and reported, but does not fail the suite.
 
@@ -75,12 +75,14 @@ proc printed {log} {
     return $values
 }
 
-# A list of failures of one case, empty when it passes.
-proc judge {deck log} {
+# A list of failures of one case, empty when it passes. Expectations follow the comment mark.
+proc judge {deck log {mark *}} {
     set failures {}
     set values [printed $log]
     set expectations 0
-    foreach line [split [read_file $deck] \n] {
+    foreach full [split [read_file $deck] \n] {
+        if {[string index $full 0] ne $mark} continue
+        set line *[string range $full 1 end]
         if {[regexp {^\*\s+expect\s+(\S+)\s+(\S+)\s+(\S+)} $line -> name wanted tolerance]} {
             incr expectations
             set name [string tolower $name]
@@ -149,6 +151,34 @@ foreach deck [lsort [glob -nocomplain [file join $cases *.sp]]] {
     close $stream
 
     set failures [judge $deck $log]
+    if {[llength $failures] == 0} {
+        puts "pass $name"
+        incr passed
+    } elseif {$name in $misses} {
+        puts "miss $name (listed): [join $failures {; }]"
+        incr listed
+    } else {
+        puts "FAIL $name: [join $failures {; }] (log: build/tests/$name.log)"
+        incr failed
+    }
+}
+
+# Tcl cases run from the project's root, as the benches do. One that stops with an error must
+# expect it.
+set root [file dirname $here]
+cd $root
+foreach script [lsort [glob -nocomplain [file join $cases *.tcl]]] {
+    set name [file rootname [file tail $script]]
+    set log ""
+    set status [catch {exec -ignorestderr tclsh $script << "" 2>@1} log]
+    set stream [open [file join $build $name.log] w]
+    puts $stream $log
+    close $stream
+
+    set failures [judge $script $log #]
+    if {$status && ![regexp -line {^#\s+expect-error\s} [read_file $script]]} {
+        lappend failures "it stopped with an error"
+    }
     if {[llength $failures] == 0} {
         puts "pass $name"
         incr passed
