@@ -12,7 +12,7 @@ sim: check-tools
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 check-tools:
-	@for tool in $(SIGNOFF) ngspice tclsh; do \
+	@for tool in $(SIGNOFF) ngspice tclsh iverilog vvp verilator yosys openroad xargs; do \
 	  command -v $$tool >/dev/null || { echo "error: $$tool is not on PATH"; exit 1; }; \
 	done
 	@test -n "$$PDK_ROOT" && test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "error: PDK_ROOT does not hold ihp-sg13g2"; exit 1; }
@@ -27,7 +27,11 @@ logic:
 flow:
 	tclsh flow/flow.tcl
 
+# The commit stamp lets the datasheet plots name the run that made them.
 signoff: check-tools
+	mkdir -p build/signoff
+	git rev-parse --short HEAD > build/signoff/commit 2>/dev/null || echo unknown > build/signoff/commit
+	git status --porcelain --untracked-files=no 2>/dev/null | grep -q . && echo dirty >> build/signoff/commit || true
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || status=1; \
@@ -66,6 +70,10 @@ crossings: check-tools
 calibration:
 	@test -n "$(PARAMS)" || { echo "error: give the parameter file as PARAMS=FILE"; exit 1; }
 	tclsh model/calibration.tcl $(PARAMS) build/calibration $(if $(NOISE_UV),--noise-uv $(NOISE_UV))
+
+# Datasheet plots from the last whole signoff run of sinzero.toml (gnuplot, outside CI)
+plots:
+	tclsh scripts/plots.tcl build/signoff/sinzero doc
 
 lock:
 	$(SIGNOFF) lock

@@ -123,16 +123,22 @@ proc judge {deck log {mark *}} {
 }
 
 set misses [known_misses $here]
-set passed 0
-set failed 0
-set listed 0
+set root [file dirname $here]
+set jobs 8
+if {[info exists ::env(TEST_JOBS)] && [string is integer -strict $::env(TEST_JOBS)]} {set jobs $::env(TEST_JOBS)}
+
+# CASES
+# Every case is written out first, then all run side by side, one process each, and are judged
+# in order afterwards. Tcl cases run from the project's root, as the benches do, and one that
+# stops with an error must expect it.
+set commands {}
+set order {}
 foreach deck [lsort [glob -nocomplain [file join $cases *.sp]]] {
     set name [file rootname [file tail $deck]]
 
     # Kit models and the typical corner go in after the title line.
     if {[catch {inlined $deck} lines]} {
-        puts "FAIL $name: $lines"
-        incr failed
+        lappend order [list $name $deck broken $lines]
         continue
     }
     set body [list [lindex $lines 0] \
@@ -143,41 +149,49 @@ foreach deck [lsort [glob -nocomplain [file join $cases *.sp]]] {
     set stream [open $run w]
     puts $stream [join $body \n]
     close $stream
-
-    set log ""
-    catch {exec env SPICE_USERINIT_DIR=$build ngspice -b $run 2>@1} log
-    set stream [open [file join $build $name.log] w]
-    puts $stream $log
-    close $stream
-
-    set failures [judge $deck $log]
-    if {[llength $failures] == 0} {
-        puts "pass $name"
-        incr passed
-    } elseif {$name in $misses} {
-        puts "miss $name (listed): [join $failures {; }]"
-        incr listed
-    } else {
-        puts "FAIL $name: [join $failures {; }] (log: build/tests/$name.log)"
-        incr failed
-    }
+    set log [file join $build $name.log]
+    file delete -force $log $log.status
+    lappend commands "SPICE_USERINIT_DIR='$build' ngspice -b '$run' > '$log' 2>&1 < /dev/null; echo \$? > '$log.status'"
+    lappend order [list $name $deck spice $log]
 }
-
-# Tcl cases run from the project's root, as the benches do. One that stops with an error must
-# expect it.
-set root [file dirname $here]
-cd $root
 foreach script [lsort [glob -nocomplain [file join $cases *.tcl]]] {
     set name [file rootname [file tail $script]]
-    set log ""
-    set status [catch {exec -ignorestderr tclsh $script << "" 2>@1} log]
-    set stream [open [file join $build $name.log] w]
-    puts $stream $log
-    close $stream
+    set log [file join $build $name.log]
+    file delete -force $log $log.status
+    lappend commands "cd '$root' && tclsh '$script' > '$log' 2>&1 < /dev/null; echo \$? > '$log.status'"
+    lappend order [list $name $script tcl $log]
+}
+set list [file join $build commands]
+set stream [open $list w]
+foreach command $commands {puts $stream $command}
+close $stream
+if {[llength $commands]} {
+    exec xargs -d \n -P $jobs -I COMMAND sh -c COMMAND < $list 2>@1
+}
 
-    set failures [judge $script $log #]
-    if {$status && ![regexp -line {^#\s+expect-error\s} [read_file $script]]} {
-        lappend failures "it stopped with an error"
+set passed 0
+set failed 0
+set listed 0
+foreach entry $order {
+    lassign $entry name source kind log
+    if {$kind eq "broken"} {
+        puts "FAIL $name: $log"
+        incr failed
+        continue
+    }
+    if {![file exists $log.status]} {
+        set failures [list "it did not run"]
+    } else {
+        set status [string trim [read_file $log.status]]
+        set text [read_file $log]
+        if {$kind eq "spice"} {
+            set failures [judge $source $text]
+        } else {
+            set failures [judge $source $text #]
+            if {$status != 0 && ![regexp -line {^#\s+expect-error\s} [read_file $source]]} {
+                lappend failures "it stopped with an error"
+            }
+        }
     }
     if {[llength $failures] == 0} {
         puts "pass $name"
@@ -186,7 +200,7 @@ foreach script [lsort [glob -nocomplain [file join $cases *.tcl]]] {
         puts "miss $name (listed): [join $failures {; }]"
         incr listed
     } else {
-        puts "FAIL $name: [join $failures {; }] (log: build/tests/$name.log)"
+        puts "FAIL $name: [join $failures {; }] (log: build/tests/[file tail $log])"
         incr failed
     }
 }
