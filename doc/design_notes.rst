@@ -440,3 +440,62 @@ cal_saturated. The repair in the flow did not shorten it.
   from registers, with the pending bit of the last step resolved from the stored hit. The edge
   at which each output changes is the same. The slow corner's setup slack is then 0.46 ns on
   hit's own flip-flop, and the outputs settle long before phi_amp.
+
+Model parameters from block runs
+--------------------------------
+
+The model bench and the calibration bench each take the model's parameters from their own
+short runs at the corner (``benches/model_runs.tcl``), so no figure is carried between benches
+or committed.
+
+- The chain deck holds the clocks in amplify and reads A1's balance at 13 DAC points by
+  operating points, which give the fine and coarse LSB, the zero at code 16, the error of the
+  points read and the cal shift. The same deck gives the stage gains at 1 MHz and, from a
+  two-cycle transient at code 16, the step that each reset switch leaves on its floating node.
+- The latch deck drives the buffer's inputs around vcmb and reads the decision delay at +-1.7
+  and +-6.9 mV at the latch (regeneration time constant and offset) and at the latch input of a
+  1.5 mV signal (the model's reference delay), together with the flip-flop clock's delay.
+- The wake deck holds bias and DAC alone and times the DAC current into 1 % after pd falls and
+  after each range change. Each time is turned into the time constant of an exponential that
+  reaches 1 % at the same moment.
+- The noise deck is the noise bench's own estimate.
+
+Two slips were met while writing them. ngspice's ``vector(n)`` holds 0 to n-1, not zeros, so
+the range and cal flags of the DAC points were wrong until they were made ``0*vector(n)``. And
+the latch's sign was first taken from hit, but at fast a 1.7 mV latch input decides 2.0 ns after
+the strobe, after the flip-flop clock, so hit read no hit. The sign is now read from q and qb
+just after the decision, which is what the fit needs.
+
+The model and the extracted transistors then agree on the trip point at mid code within 14 to
+34 uV at the three CI corners (model bench), against 150 uV allowed. The model's chain gain at
+fast is 40.5, against about 100 in the plan's offset budget, which is the same shortfall as the
+core's row (51 at fast).
+
+Calibration length
+------------------
+
+The calibration logic waits 64 cycles after reset, after pd falls and after every range change,
+because the wake rows hold the circuit's settling to that (30 to 50 cycles at 20 MS/s at the CI
+corners). With 384 search cycles and the edge that leaves reset, calibration.cycles is 449 at
+every corner, against 400. The row needs a wait of at most 15 cycles, so the bias and the DAC
+must settle within 750 ns, which is two to three times faster than now. The search itself cannot
+be shortened: 64 decisions a step are required, and six steps cover the 64 codes.
+
+Solver control per bench
+------------------------
+
+The configuration sets trtol=1 for the offset bench's sake (see Solver aids). The wake and
+function benches set ngspice's default of 7 in their own decks: at tt, slow and fast they gave
+the same cycle counts, decisions and levels in half the CPU time (wake_pd and wake_range 944
+CPU-s at slow and fast against about 2000 s). The threshold bench stopped at tt with 'timestep
+too small' at the default, and the hit_timing margins moved by 20 ps, so those and the other
+benches keep trtol=1.
+
+The offset bench's search was also changed. Its interpolated estimate misses the trip point by
+the latch's own offset and kickback, 20 to 400 uV (about 150 uV at fast), so the checks 10 uV
+either side of it confirmed only 6 of 90 runs in the last CI run, and most runs took nine
+cycles. The bench now tries the estimate and then a point 80 uV beyond it on the side that the
+first decision found, and bisects what is left. Replayed on the 90 recorded trip points this
+takes 6.9 cycles on average instead of 8.5. Six samples at slow and six at fast then took 38 CPU-s
+a run against about 57 s, and their trip points moved by 10 uV or less but for one of 19 uV,
+within the two searches' 20 uV resolution.

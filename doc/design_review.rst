@@ -58,15 +58,18 @@ test or run named in the last column is the one that covers the finding now.
      - high
      - A DAC cell steered while cal is high makes the search land on the nearest code. C3
        below corrects its size and sign.
-     - ``dac_codes`` bench on transistors (row dac_cal_shift). The calibration rows wait for
-       the model and logic (signoff/pending).
+     - ``dac_codes`` bench on transistors (row dac_cal_shift). ``calibration`` bench, the
+       logic around the model with block-run parameters and noise at each corner, 31 offsets
+       from -1.5 to +1.5 mV (rows calibration_error, calibration_cycles), and one run of it at
+       250 uV of noise recorded in the datasheet.
    * - R7
      - Noise-free transistor and noisy model searches land on adjacent codes about half the
        time, which uses up the 0.15 mV agreement.
      - high
      - The model bench compares trip points at the same DAC code, the transistor search's
        code plus 16.
-     - Row model_agreement, pending until the model exists.
+     - ``model`` bench (row model_agreement): the transistor search's code plus 16, then the
+       extracted transistors' and the noise-free model's trip points at that code.
    * - R8
      - The function bench ran coarse only at code 16, which is 0 mV in both ranges, so a
        stuck range bit passed.
@@ -102,7 +105,9 @@ test or run named in the last column is the one that covers the finding now.
      - A quarter-LSB cell sits on the raising side in calibrate and moves to the lowering
        side in amplify while cal is high, which lowers the threshold by half an LSB. The
        model and the calibration logic must use the same half-LSB step downwards.
-     - ``dac_codes`` bench (row dac_cal_shift). The model and logic parts are pending.
+     - ``dac_codes`` bench (row dac_cal_shift). The model takes the shift measured at code 16
+       by its own block runs (cal_shift_lsb, -0.50 at every CI corner), and the logic holds cal
+       high through its wait and search (``logic`` bench, row logic_bench).
 
 The first circuit was reviewed by rerunning CI on a clean clone, by running its benches at the
 crossing corners and on a second draw of mismatch samples, and by reading its netlists. D1 to
