@@ -71,9 +71,11 @@ calibration:
 	@test -n "$(PARAMS)" || { echo "error: give the parameter file as PARAMS=FILE"; exit 1; }
 	tclsh model/calibration.tcl $(PARAMS) build/calibration $(if $(NOISE_UV),--noise-uv $(NOISE_UV))
 
-# Datasheet plots from the last whole signoff run of sinzero.toml (gnuplot, outside CI)
+# Datasheet plots and results table from the last whole signoff run of sinzero.toml (gnuplot,
+# outside CI)
 plots:
 	tclsh scripts/plots.tcl build/signoff/sinzero doc
+	tclsh scripts/results.tcl build/signoff/sinzero doc/results.rst
 
 lock:
 	$(SIGNOFF) lock

@@ -36,7 +36,7 @@ proc gnuplot {script} {
 if {[llength $argv] != 2} {fail "usage: tclsh scripts/plots.tcl RUN_FOLDER OUT_FOLDER"}
 lassign $argv run out
 set spec [file join $run spec]
-set stamp [file join $run commit]
+set stamp [file join $run .. commit]
 if {![file exists $stamp]} {fail "$stamp is missing, so the plots cannot name their run"}
 set commit [string trim [read_text $stamp]]
 set data [file join $run plots]
@@ -130,12 +130,17 @@ plot '$path' using 3:xtic(2) title 'amplify', '' using 4 title 'held on C1', \
 # CALIBRATION ERROR AGAINST OFFSET
 set lines {}
 foreach corner $corners {
-    set text [read_text [file join $spec calibration $corner command.log]]
+    set folder [file join $spec calibration $corner]
+    set lsb ""
+    foreach line [split [read_text [file join $folder model.params]] \n] {
+        if {[regexp {^lsb_fine_mv\s+(\S+)$} [string trim $line] -> lsb]} break
+    }
+    if {![string is double -strict $lsb] || $lsb <= 0} {fail "no fine LSB in the calibration run at $corner"}
     set rows ""
     set count 0
-    foreach line [split $text \n] {
-        if {[regexp {offset_mv\s*=\s*(\S+).*signed_error_lsb\s*=\s*(\S+)} $line -> offset error]} {
-            append rows "$offset $error\n"
+    foreach line [split [read_text [file join $folder command.log]] \n] {
+        if {[regexp {^offset_mv = (\S+) code = \S+ threshold_mv = (\S+) residual_mv = (\S+)} $line -> offset threshold residual]} {
+            append rows "$offset [expr {($threshold - $residual)/$lsb}]\n"
             incr count
         }
     }
@@ -147,8 +152,8 @@ foreach corner $corners {
 gnuplot "$style
 set output '[file join $out calibration_error.png]'
 set title 'Start-up calibration error, model with block-run parameters (run of $commit)'
-set xlabel 'residual input offset (mV)'
-set ylabel 'found threshold less offset (fine LSB)'
+set xlabel 'added input offset (mV)'
+set ylabel 'found threshold less true offset (fine LSB)'
 set yrange \[-1.2:1.2\]
 plot [join $lines ,], 1 with lines dashtype 2 linecolor 'black' notitle, -1 with lines dashtype 2 linecolor 'black' notitle
 "
