@@ -119,6 +119,11 @@ The project needs:
 - ngspice (45 here) with the IHP SG13G2 PDK under `$PDK_ROOT`, Magic and KLayout for the
   layout (KLayout adds the rppd EXTBlock layer that Magic leaves out, and draws the picture),
   netgen for signoff's LVS, and `tclsh` for the tests.
+- Icarus Verilog (13 here) and Verilator (5.046 here) for the model, the calibration logic
+  and their benches, and yosys with OpenROAD and the stock OpenROAD flow scripts under
+  `$FLOW_HOME` for the logic's flow. `.ci/run` installs from Debian what is missing, and stops
+  with an error where OpenROAD or the flow's ihp-sg13g2 platform is not on the machine.
+- gnuplot, outside CI only, for the datasheet plots (`make plots`).
 
 ## Running
 
@@ -129,6 +134,10 @@ The project needs:
 | `make layout` | the core's GDS in `build/layout/core.gds`, from `layout/core.tcl` |
 | `make layout-png` | `doc/core_layout.png` from the built GDS |
 | `make crossings` | the crossing corners, outside CI, and `doc/crossings.md` |
+| `make logic` | the calibration logic's self-checking bench, reset test and lint, outside signoff |
+| `make flow` | the calibration logic through the stock OpenROAD flow, outside signoff |
+| `make calibration PARAMS=FILE [NOISE_UV=X]` | the start-up calibration on the model for one parameter file |
+| `make plots` | the datasheet's plots and results table from the last `make signoff` run |
 | `make test` | the measurement-code tests, the layout, then `signoff run` on every configuration in `signoff/` |
 
 `make test` is the test command, and `.ci/run` calls it.
@@ -141,9 +150,12 @@ The project needs:
 | `layout/` | `core.tcl` (Magic), and the KLayout steps for EXTBlock and the picture |
 | `benches/` | plain ngspice decks, the shared bench fixture, and the `.control` measurement code that the decks include |
 | `signoff/` | `sinzero.toml` (kind models), the locked `sinzero.limits.toml`, `core.toml` (kind analog, the drawn core), `crossings/` (the crossing corners) and `pending`, the list of what is not met or not built |
-| `scripts/` | `crossings.tcl`, which writes `doc/crossings.md` |
+| `model/` | the real-number model `sinzero.sv`, its calibration top and script, and the top that bisects its trip point |
+| `rtl/` | `sinzero_cal.sv`, the start-up calibration logic |
+| `flow/` | the flow script, its configuration, SDC and report parser for the stock OpenROAD flow |
+| `scripts/` | `crossings.tcl` (`doc/crossings.md`), `plots.tcl` and `results.tcl` (the datasheet's plots and results table) |
 | `tests/` | `run.tcl`, the test cases for the measurement code on a behavioural stand-in, and the planted faults |
-| `doc/` | design notes, the design review table, the crossing tables and the layout picture |
+| `doc/` | the datasheet with its generated results table and plots, design notes, the design review table, the crossing tables and the layout picture |
 
 ## Status
 
