@@ -2,7 +2,7 @@
 
 module logic_tb;
 
-    localparam int WAIT_CYCLES = 64;
+    localparam int WAIT_CYCLES = 15;
     localparam int SEARCH_END = WAIT_CYCLES + 6 * 64;  // edges from the start of the wait to cal_done
     localparam int CALIBRATIONS = 8;                   // completed by the sequence below
     localparam int PRINTED_FAILURES = 20;

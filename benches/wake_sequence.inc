@@ -16,9 +16,9 @@ save hit vddd pd range vdda#branch vddd#branch xdut.idac xdut.vbn xdut.vbp xdut.
 * Part 2 starts in fine range from the operating point, then sets range and clears it again.
 * Its first segment only leaves the operating point, in which the DAC current drifts by about
 * 2 % over ten cycles, so it is not judged.
-* The two parts are separate runs, so they can run side by side. Each segment is long enough
-* for the slowest settling seen at a CI corner (39, 50 and 23 cycles) and the tail that judges
-* it.
+* The two parts are separate runs, so they can run side by side. Each segment of 32 cycles
+* leaves room for settling up to twice the calibration logic's wait of 15 cycles before the
+* tail that judges it.
 let part = @vwake_part[dc]
 let tail_cycles = 6
 let starts = vector(4)
@@ -26,7 +26,7 @@ if part eq 1
   let pd_cycles = 20
   let segments = 1
   let starts[0] = pd_cycles
-  let starts[1] = starts[0] + 50
+  let starts[1] = starts[0] + 32
   let starts[2] = starts[1] + 1
   let starts[3] = starts[2] + 1
 end
@@ -35,7 +35,7 @@ if part eq 2
   let segments = 3
   let starts[0] = 0
   let starts[1] = starts[0] + 16
-  let starts[2] = starts[1] + 62
+  let starts[2] = starts[1] + 32
   let starts[3] = starts[2] + 32
 end
 if (part ne 1) and (part ne 2)

@@ -474,12 +474,28 @@ core's row (51 at fast).
 Calibration length
 ------------------
 
-The calibration logic waits 64 cycles after reset, after pd falls and after every range change,
-because the wake rows hold the circuit's settling to that (30 to 50 cycles at 20 MS/s at the CI
-corners). With 384 search cycles and the edge that leaves reset, calibration.cycles is 449 at
-every corner, against 400. The row needs a wait of at most 15 cycles, so the bias and the DAC
-must settle within 750 ns, which is two to three times faster than now. The search itself cannot
-be shortened: 64 decisions a step are required, and six steps cover the 64 codes.
+The calibration logic waits after reset, after pd falls and after every range change, then
+searches for 384 cycles (six steps of 64 decisions), and leaving reset takes one more edge. With
+the 64-cycle wait that the first wake rows allowed (30 to 50 cycles measured at 20 MS/s),
+calibration.cycles was 449 at every corner, against 400. The row needs a wait of at most 15
+cycles, so the bias and the DAC had to settle within 750 ns instead of 1.1 to 2.5 us.
+
+- Cause: the DAC's gate line idac carried 258 long units (w 0.5 um, l 5 um) fed by 0.5 uA from
+  the gm replica, a time constant of 300 to 500 ns, and a range change moves it by about 55 mV.
+  After pd the replicas, the level shifts (0.25 uA into 200 fF) and vbn (1 uA into 1 pF) all
+  restarted from their rails, so vcm and vcmb took 1.6 us to come within 1 mV at slow.
+- A trial with six times the replica current and diode units alone gave 0.9 to 1.3 us for a
+  range change in a block run of bias and DAC, because the diode's own units then dominate the
+  gate capacitance.
+- Fix: DAC units of w 0.3 um and l 3 um (the same W/L, 2.8 times less gate area), a diode of 414
+  units and six times the replica current, and in the bias block three to four times the
+  current in vbn, the replicas, the level shifts and the reset-level followers, with the
+  reference diode left on in power-down and each branch cut by a switch in its drain. A 50 kohm
+  and 0.5 pF filter keeps the latch's kick off the sources' gate line. The wake benches then read
+  6 to 10 cycles at the three CI corners, the logic waits 15 and calibration.cycles is 400.
+- Cost: the supply current at tt rises from 110 to 127 uA. The fine threshold at fast moves
+  from 1.70 to 1.64 mV at its lowest, the DAC's worst code error stays at 0.23 LSB, and the
+  noise estimate at fast reads 196 uV instead of 202 uV (216 uV at ff 1.08 V 85 C).
 
 Solver control per bench
 ------------------------

@@ -1,6 +1,6 @@
 // Start-up search of the DAC code where the hit rate crosses one half, then the user's threshold.
 module sinzero_cal #(
-    parameter int WAIT_CYCLES = 64  // wake-up wait in clk cycles
+    parameter int WAIT_CYCLES = 15  // wake-up wait in clk cycles
 ) (
     input  logic       clk,
     input  logic       rst_n,

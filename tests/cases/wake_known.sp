@@ -6,7 +6,7 @@ Wake-up after power-down on a stand-in with known settling
 * expect wake_bias_cycles 20 0
 * expect wake_dac_cycles 14 0
 * expect dac_fine_ua 0.39 0.01
-* expect decisions 30 0
+* expect decisions 12 0
 * expect-absent coarse_cycles
 * expect errors 0 0
 .include standin.spice

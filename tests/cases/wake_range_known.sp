@@ -4,7 +4,7 @@ Range changes on a stand-in with known settling
 * expect fine_bias_cycles 8 0
 * expect fine_dac_cycles 12 0
 * expect dac_fine_ua 0.39 0.01
-* expect decisions 63 0
+* expect decisions 33 0
 * expect errors 0 0
 * expect-absent pd_hits
 * expect-absent wake_cycles

@@ -91,11 +91,13 @@ here, and the cause was not looked into.
 
 ## Wake-up
 
-The calibration logic must wait 64 cycles at 20 MS/s (3.2 us) after pd falls and after every
-range change before it starts its search. The slowest settling seen at a CI corner or crossing
-was 50 cycles (range rising at fast). The measure is the DAC's differential current at code 32
-within 1 % of final and vbn, vbp, vcm, vcmb and idac within 1 mV. In power-down the
-discriminator draws 5.5 to 6.2 uA from vdda, most of it the 5 uA reference.
+The calibration logic waits 15 cycles after reset, after pd falls and after every range change
+before it starts its search, so that the search of 6 steps of 64 decisions ends on the 400th
+clock edge after reset. The wake rows hold the settling to those 15 cycles counted at 20 MS/s
+(750 ns). The measure is the DAC's differential current at code 32 within 1 % of final and vbn,
+vbp, vcm, vcmb and idac within 1 mV. The bias block keeps its reference diode on in power-down
+and cuts each branch with a switch in its drain, and the DAC's gate line has smaller units and
+six times the replica current, so nothing waits for a slow node at wake-up.
 
 ## Crossings
 
