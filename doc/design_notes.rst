@@ -493,9 +493,11 @@ cycles, so the bias and the DAC had to settle within 750 ns instead of 1.1 to 2.
   reference diode left on in power-down and each branch cut by a switch in its drain. A 50 kohm
   and 0.5 pF filter keeps the latch's kick off the sources' gate line. The wake benches then read
   6 to 10 cycles at the three CI corners, the logic waits 15 and calibration.cycles is 400.
-- Cost: the supply current at tt rises from 110 to 127 uA. The fine threshold at fast moves
-  from 1.70 to 1.64 mV at its lowest, the DAC's worst code error stays at 0.23 LSB, and the
-  noise estimate at fast reads 196 uV instead of 202 uV (216 uV at ff 1.08 V 85 C).
+- Cost: the supply current at tt rises from 110.0 to 135 uA. In the clean-clone CI run of
+  commit 2229a81 the fine threshold at fast moves from 1.70 to 1.64 mV at its lowest, the
+  DAC's worst code error reads 0.23 LSB, and the noise estimate at fast 196 uV instead of
+  202 uV (216 uV at ff 1.08 V 85 C). The residual offset sigma fell to 0.097, 0.064 and
+  0.155 mV, from 0.128, 0.096 and 0.199 mV, and the cause was not looked into.
 
 Solver control per bench
 ------------------------

@@ -83,7 +83,7 @@ set rows ""
 foreach value $values {append rows "$value\n"}
 set path [file join $data offset_fast.dat]
 write_text $path $rows
-set mean [expr {([join $values +])/30.0}]
+set mean [expr {[tcl::mathop::+ {*}$values]/30.0}]
 set sum 0.0
 foreach value $values {set sum [expr {$sum + ($value - $mean)**2}]}
 set sigma [expr {sqrt($sum/29.0)}]
@@ -154,6 +154,7 @@ set output '[file join $out calibration_error.png]'
 set title 'Start-up calibration error, model with block-run parameters (run of $commit)'
 set xlabel 'added input offset (mV)'
 set ylabel 'found threshold less true offset (fine LSB)'
+set key outside right
 set yrange \[-1.2:1.2\]
 plot [join $lines ,], 1 with lines dashtype 2 linecolor 'black' notitle, -1 with lines dashtype 2 linecolor 'black' notitle
 "

@@ -36,58 +36,39 @@ simulated from their schematics.
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` (2026-12-23, commit 57ac7a2,
-`signoff run` on both configurations). The core is simulated from its extracted layout (Magic,
-capacitance only) and every other block from its schematic. signoff's tables label these rows
-"on the schematic" because the configuration is of kind models, while the decks' netlists
-name the core as extracted by Magic. Corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs
-passives) and fast (ff, 1.32 V, 85 C, bcs passives).
+The datasheet, `doc/datasheet.rst`, holds every row with its limit and its figure at tt, slow
+and fast. The figures below come from the clean-clone run of `.ci/run` of commit 2229a81, in
+which `signoff run` ended `SIGNOFF PASS` on both configurations. The core is simulated from its
+extracted layout (Magic, capacitance only) and every other block from its schematic; signoff's
+tables label these rows "on the schematic" because the configuration is of kind models. The
+calibration rows come from the real-number model with parameters from block runs at the same
+corner.
 
 | Figure (bench) | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Wrong decisions at 10 MS/s, codes 16, 32, 63 fine and 32 coarse, hit read at both ends of its window (function) | 0 | 0 | 0 | 0 |
+| Wrong decisions at 10 MS/s (function) | 0 | 0 | 0 | 0 |
 | Wrong decisions after 20 mV overloads (overload) | 0 | 0 | 0 | 0 |
-| Residual input offset sigma, 30 samples, +15 mV pixel offset (offset) | 0.4 mV | 0.128 mV | 0.096 mV | 0.199 mV |
-| Worst stored pair error 40 ns into calibrate, pixel reset stepping 40 mV (settling) | 2 % | 0.21 % | 0.62 % | 0.15 % |
-| A1's calibrate time constant (settling) | 8 ns | 6.09 ns | 6.10 ns | 6.14 ns |
-| Fine threshold at mid code, pixel reset -20, 0, +20 mV alternating (threshold) | 1.5 to 2.5 mV | 1.80, 1.95, 2.17 | 1.86, 2.05, 2.30 | 1.70, 1.89, 2.08 |
-| Input noise, estimate from .noise with held noise (noise) | 250 uV | 170 uV | 154 uV | 202 uV |
-| Input noise at ff, 1.08 V, 85 C (noise) | 250 uV | | | 223 uV |
-| Supply current at 10 MS/s, reference included (supply) | 170 uA | 110.0 uA | | |
-| DAC worst code error, both ranges (dac_codes) | 0.5 LSB | 0.14 | 0.22 | 0.09 |
-| Coarse over fine LSB (dac_codes) | 3.8 to 4.2 | 3.97 | 4.03 | 3.90 |
-| Threshold shift with cal high (dac_codes) | -0.6 to -0.4 LSB | -0.499 | -0.500 | -0.498 |
-| Latch decided to flip-flop clock, 20 MS/s (hit_timing) | 0.5 ns | 1.12 ns | 1.74 ns | 0.68 ns |
-| Flip-flop clock to the end of the 20 MS/s strobe (hit_timing) | 0.5 ns | 2.81 ns | 2.16 ns | 3.09 ns |
-| Hits while pd is high (wake_pd) | 0 | 0 | 0 | 0 |
-| Cycles at 20 MS/s until settled after pd falls (wake_pd) | 64 | 30 | 37 | 23 |
-| Cycles at 20 MS/s until settled after range rises (wake_range) | 64 | 44 | 38 | 50 |
-| Cycles at 20 MS/s until settled after range falls (wake_range) | 64 | 19 | 16 | 23 |
-| Wrong decisions once settled, after pd and after range changes (wake_pd, wake_range) | 0 | 0 | 0 | 0 |
-| Residual offset sigma, stretch (offset) | 0.2 mV | 0.128 mV | 0.096 mV | 0.199 mV |
-| Wrong decisions at 20 MS/s after overloads, stretch (overload20) | 0 | 0 | 0 | 0 |
-| Core chain gain, core alone with the bias block and buffer (core_gain, core.toml) | 50 or more | 83 | 129 | 51 |
+| Residual input offset sigma, 30 samples (offset) | 0.4 mV | 0.097 mV | 0.064 mV | 0.155 mV |
+| Worst stored pair error 40 ns into calibrate (settling) | 2 % | 0.23 % | 0.62 % | 0.36 % |
+| Fine threshold at mid code, pixel reset -20, 0, +20 mV (threshold) | 1.5 to 2.5 mV | 1.80 to 2.11 | 1.92 to 2.17 | 1.64 to 2.08 |
+| Input noise, estimate from .noise (noise) | 250 uV | 166 uV | 153 uV | 196 uV |
+| Supply current at 10 MS/s (supply) | 170 uA | 135 uA | | |
+| Calibration error, offsets -1.5 to +1.5 mV (calibration, model) | 1 LSB | 0.86 | 0.50 | 0.66 |
+| Calibration length from reset (calibration, model) | 400 | 400 | 400 | 400 |
+| Model against extracted transistors at mid code (model) | 0.15 mV | 0.060 mV | 0.071 mV | 0.024 mV |
+| Logic bench failures, unknown outputs after reset (logic) | 0 | 0, 0 | | |
+| Setup and hold slack, slow and fast Liberty with 5 % derate, violations (flow) | 0 ns | 0.47, 0.14 ns, 0 | | |
+| Wrong decisions at 20 MS/s, stretch (overload20) | 0 | 0 | 0 | 0 |
 
-The input noise on the core's schematic, without wire loads, is 190 uV at tt, 169 uV at slow,
-227 uV at fast and 243 uV at ff, 1.08 V, 85 C (`signoff sim signoff/sinzero.toml noise --corner C
---schematic`, same commit). The extracted core reads lower because its parasitics narrow the
-amplify band. The noise is an estimate from .noise, because ngspice has no periodic noise
-analysis. At ff, 1.08 V, 85 C the amplify-state operating point converged only through
-ngspice's transient fallback, and signoff notes that. Its dividers match the fast corner's to
-0.3 %.
+The noise at ff, 1.08 V, 85 C is 216 uV. The same run caught all four planted faults: DAC bits 0
+and 3 swapped (dac_linearity), the DAC's fine-range diode with 210 units instead of 318
+(model_fine_lsb, while model_agreement still holds), a calibration step that leaves out its
+64th read (logic_bench), and one finger of A1's quad on the wrong gate in the layout script
+(LVS). The core is 50,324 um2 (504 by 100 um).
 
-The same run caught both planted faults: DAC bits 0 and 3 swapped (dac_linearity fails) and one
-finger of A1's quad taking the wrong gate in the layout script (LVS fails). `signoff run
-signoff/core.toml` ended `SIGNOFF PASS` with zero DRC errors in the kit's deck and an LVS
-match, on a core of 50,324 um2 (504 by 100 um). `signoff run signoff/sinzero.toml` ended
-`SIGNOFF OPEN`, because the calibration, model, logic and flow rows have no bench yet and stand
-in `signoff/pending`.
-
-The whole run took 32.6 minutes on 8 cores and 181 CPU-minutes, over the 30 minutes aimed at.
-The 90 offset runs take about 90 CPU-minutes, about 60 CPU-s each on the extracted core, and
-the extracted core cost 1.4 to 1.5 times the schematic's time per simulated cycle when it was
-first drawn. The supply current rose from 100.7 uA on the first cut's schematic to 110.0 uA
-here, and the cause was not looked into.
+The run took 34.8 minutes on 8 cores, over the 30 minutes aimed at, but other simulations
+shared the machine for most of it: its 90 offset runs took 70 s each, against 38 s each when
+they ran alone. The planted faults add about 7 minutes at the end.
 
 ## Wake-up
 
@@ -161,9 +142,14 @@ The project needs:
 
 ## Status
 
-The whole chain works at the three CI corners with the core drawn and extracted, and every
-binding transistor row is met there. The real-number model, the calibration logic with its
-flow, and the datasheet are not built yet. `signoff/pending` lists each of them, the cold fast
-threshold miss, and every row that is not met with its best figure. The noise aim of 200 uV
-is not reached at fast (202 uV extracted, 227 uV on the schematic), and
-`doc/design_notes.rst` says what was tried.
+Every row of the specification is met at the three CI corners: the transistor rows on the
+extracted core, the calibration rows on the model, and the logic and flow rows on the
+calibration logic. `signoff/pending` lists what is still open:
+
+- the fine threshold at the cold fast crossings (1.33 mV at ff 1.32 V -20 C in the crossing run of
+  commit dc41695);
+- the crossing corners, which have not been rerun since the bias and DAC were changed for the
+  faster wake-up.
+
+The noise aim of 200 uV is met at the CI corners (196 uV at fast) but not at ff, 1.08 V, 85 C
+(216 uV), and `doc/design_notes.rst` says what was tried.
