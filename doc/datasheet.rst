@@ -283,9 +283,12 @@ Crossings
 
 ``make crossings`` runs each block's shortest bench at ss 1.08 V 85 C, ff 1.08 V 85 C,
 ff 1.08 V -20 C and tt with wcs and bcs passives, and the threshold and clock benches at the
-cold fast corners. Its tables in ``crossings.md`` come from commit dc41695, before the bias and
-DAC were changed for a faster wake-up, and have not been rerun on this circuit. The fine
-threshold then read 1.33 mV at ff 1.32 V -20 C after a cycle at the opposite pixel reset level.
+cold fast corners. Its tables are in ``crossings.md`` (run of commit 7bb6d45). Every row holds
+there but two. The fine threshold reads 1.20 mV at ff 1.32 V -20 C and 1.39 mV at ff 1.08 V
+-20 C after a cycle at the opposite pixel reset level, under the 1.5 mV limit, and the function
+bench at ff 1.32 V -20 C and the range-change bench at tt with bcs passives stopped with
+ngspice's 'timestep too small', so those two have no figure. The wake-up stays within 8 cycles
+at 20 MS/s at every crossing that ran.
 
 Running
 -------

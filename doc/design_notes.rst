@@ -507,7 +507,9 @@ function benches set ngspice's default of 7 in their own decks: at tt, slow and 
 the same cycle counts, decisions and levels in half the CPU time (wake_pd and wake_range 944
 CPU-s at slow and fast against about 2000 s). The threshold bench stopped at tt with 'timestep
 too small' at the default, and the hit_timing margins moved by 20 ps, so those and the other
-benches keep trtol=1.
+benches keep trtol=1. The default is not safe everywhere either: in the crossing run of commit
+7bb6d45 the function bench at ff 1.32 V -20 C and wake_range at tt with bcs passives stopped
+with 'timestep too small', which signoff/pending lists.
 
 The offset bench's search was also changed. Its interpolated estimate misses the trip point by
 the latch's own offset and kickback, 20 to 400 uV (about 150 uV at fast), so the checks 10 uV

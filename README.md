@@ -85,10 +85,11 @@ six times the replica current, so nothing waits for a slow node at wake-up.
 `make crossings` runs each block's shortest bench once at ss 1.08 V 85 C, ff 1.08 V 85 C,
 ff 1.08 V -20 C and tt with wcs and with bcs passives, the threshold bench at ss 85 C and at
 ff -20 C (both supplies), and the function and hit timing benches at ff 1.32 V -20 C, on the
-extracted core. Its tables are in `doc/crossings.md`. Every row holds there but the fine
-threshold at the cold fast corners, which reads 1.33 mV at ff 1.32 V -20 C and 1.42 mV at
-ff 1.08 V -20 C after a cycle at the opposite pixel reset level. That miss is listed in
-`signoff/pending`.
+extracted core. Its tables are in `doc/crossings.md` (run of commit 7bb6d45). Every row holds
+there but the fine threshold at the cold fast corners, which reads 1.20 mV at ff 1.32 V -20 C
+and 1.39 mV at ff 1.08 V -20 C after a cycle at the opposite pixel reset level, and two runs
+stopped with ngspice's 'timestep too small' (function at ff 1.32 V -20 C, wake_range at tt with
+bcs passives). Both are listed in `signoff/pending`.
 
 ## Tools
 
@@ -146,10 +147,11 @@ Every row of the specification is met at the three CI corners: the transistor ro
 extracted core, the calibration rows on the model, and the logic and flow rows on the
 calibration logic. `signoff/pending` lists what is still open:
 
-- the fine threshold at the cold fast crossings (1.33 mV at ff 1.32 V -20 C in the crossing run of
-  commit dc41695);
-- the crossing corners, which have not been rerun since the bias and DAC were changed for the
-  faster wake-up.
+- the fine threshold at the cold fast crossings (1.20 mV at ff 1.32 V -20 C and 1.39 mV at
+  ff 1.08 V -20 C in the crossing run of commit 7bb6d45);
+- two crossing runs that stopped with ngspice's 'timestep too small' (function at ff 1.32 V
+  -20 C, range changes at tt with bcs passives), in decks that use the solver's default
+  truncation control to halve their run time.
 
 The noise aim of 200 uV is met at the CI corners (196 uV at fast) but not at ff, 1.08 V, 85 C
 (216 uV), and `doc/design_notes.rst` says what was tried.
