@@ -66,9 +66,11 @@ and 3 swapped (dac_linearity), the DAC's fine-range diode with 210 units instead
 64th read (logic_bench), and one finger of A1's quad on the wrong gate in the layout script
 (LVS). The core is 50,324 um2 (504 by 100 um).
 
-The run took 34.8 minutes on 8 cores, over the 30 minutes aimed at, but other simulations
-shared the machine for most of it: its 90 offset runs took 70 s each, against 38 s each when
-they ran alone. The planted faults add about 7 minutes at the end.
+The same figures come from a second clean-clone run of commit 6554950 (same circuit and
+benches, later docs), which passed in 30.8 minutes on 8 cores, just over the 30 minutes aimed
+at. Its planted faults took 7.8 minutes at the end, after every row: the DAC fault reruns the
+130 operating points of `dac_codes` and the diode fault the whole model bench at every corner.
+The run of 2229a81 took 34.8 minutes with other simulations sharing the machine.
 
 ## Wake-up
 
