@@ -32,7 +32,7 @@ Rsrc_p src_p inp 2k
 Rsrc_n src_n inn 2k
 
 * CORE AND ITS LOAD
-Xcore vdda 0 inp inn vbn vbp vcm vcmb s sb e eb a1p a1n outp outn core
+Xcore vdda 0 inp inn vbn vcm vcmb s sb e eb a1p a1n outp outn core
 Xbuffer vdda 0 outp outn latp latn vbn buffer
 
 .control

@@ -147,4 +147,15 @@ while slot < 3
 end
 let resolution = 1e6*(highs[1] - lows[1])
 echo "resolution_uv = $&resolution"
+
+* RESET-LEVEL SHIFT
+* Calibration holds one pixel's reset offset, and the column's other pixels differ by up to
+* 20 mV either side, so the trip points at -20 and +20 mV are read against the one at 0.
+let shift_low = abs(lows[0] + highs[0] - lows[1] - highs[1])/2
+let shift_high = abs(lows[2] + highs[2] - lows[1] - highs[1])/2
+let reset_shift = 1000*shift_low
+if shift_high gt shift_low
+  let reset_shift = 1000*shift_high
+end
+echo "reset_shift_mv = $&reset_shift"
 .endc

@@ -6,6 +6,7 @@ set pair_w 2;   set pair_l 0.3
 set tail_fingers 12
 set bias_w 1;   set bias_l 1
 set segment_l 19
+set load_segment_l 21
 set res_w 0.5
 set switch_l 0.3
 set c1_unit 5.63
@@ -19,8 +20,10 @@ set pitch 0.8
 set strip_pitch 1.2
 set device_gap 0.6
 set margin 0.5
-set global_nets {vdda vss vbn vbp vcm vcmb s sb e eb}
-set global_order {vdda vbn vcm vcmb vbp s sb e eb vss}
+set global_nets {vdda vss vbn vcm vcmb s sb e eb}
+# The switch drives take the lowest tracks and vdda stands between them and the bias lines,
+# since a drive edge on a bias line's neighbour kicks every stage's current at once.
+set global_order {s sb e eb vdda vbn vcm vcmb vss}
 set signal_nets {inp inn a1p a1n a2p a2n a3p a3n a4p a4n}
 set floating_nets {x2p x2n x3p x3n x4p x4n outp outn}
 
@@ -314,7 +317,7 @@ proc region {name x0 y0 rows {shared 0}} {
     # The switch drives take the outer columns, and a vss riser stands between them and the
     # rest, because a drive edge beside a floating node's riser kicks the stored charge.
     set ordered {}
-    foreach group {{s sb e eb} {vss} {vdda vbn vbp vcm vcmb}} {
+    foreach group {{s sb e eb} {vss} {vdda vbn vcm vcmb}} {
         foreach net $group {
             if {[lsearch $region_nets $net] >= 0} { lappend ordered $net }
         }
@@ -660,7 +663,7 @@ proc switch_row {top_p top_n ref offset} {
 
 # GAIN STAGES
 proc gain_rows {previous_p previous_n unit count extra inp inn outp outn tail load_gap} {
-    global pair_w pair_l bias_w bias_l tail_fingers segment_l
+    global pair_w pair_l bias_w bias_l tail_fingers segment_l load_segment_l
 
     # five load segments a side, joined top and bottom in turn
     # The loads share the tail's row and end on a top terminal, so the output rises into the
@@ -673,9 +676,9 @@ proc gain_rows {previous_p previous_n unit count extra inp inn outp outn tail lo
             set first [lindex $nodes $index]
             set second [lindex $nodes [expr {$index + 1}]]
             if {$index % 2 == 0} {
-                lappend loads [res $segment_l $second $first]
+                lappend loads [res $load_segment_l $second $first]
             } else {
-                lappend loads [res $segment_l $first $second]
+                lappend loads [res $load_segment_l $first $second]
             }
         }
     }
@@ -778,7 +781,7 @@ proc port_label {net x y} {
     port make $port_index
     port use [expr {$net eq "vdda" ? "power" : $net eq "vss" ? "ground" : "signal"}]
 }
-foreach net {vdda vss inp inn vbn vbp vcm vcmb s sb e eb a1p a1n outp outn} {
+foreach net {vdda vss inp inn vbn vcm vcmb s sb e eb a1p a1n outp outn} {
     if {[lsearch $global_nets $net] >= 0} {
         port_label $net 0.15 [global_track_y $net]
     } elseif {$net in $floating_nets} {

@@ -1,7 +1,7 @@
-.subckt core vdda vss inp inn vbn vbp vcm vcmb s sb e eb a1p a1n outp outn
+.subckt core vdda vss inp inn vbn vcm vcmb s sb e eb a1p a1n outp outn
 
 * FIRST STAGE
-XA1 vdda vss inp inn a1p a1n vbn vbp input_stage
+XA1 vdda vss inp inn a1p a1n vbn input_stage
 * Each coupling capacitor is drawn as equal units in common centroid. The unit side keeps the
 * total, perimeter included, within 0.2 % of the single plate it replaces.
 XC1P1 x2p a1p cap_cmim w=5.63u l=5.63u  ; 200 fF for kT/C in four units

@@ -1,4 +1,4 @@
-.subckt input_stage vdda vss inp inn outp outn vbn vbp
+.subckt input_stage vdda vss inp inn outp outn vbn
 
 * PAIR
 XM1 outn inp tail vss sg13_lv_nmos w=6u l=0.5u ng=2  ; gm1 about 230 uS at 13.5 uA, gm/Id kept near 17 for coarse INL

@@ -9,7 +9,7 @@ Xclocks vddd vss phi_cal phi_amp phi_latch pd cal range code0 code1 code2 code3 
 + strobe strobeb ffclk ffrstb clocks
 
 * SIGNAL CHAIN
-Xcore vdda vss inp inn vbn vbp vcm vcmb s sb e eb a1p a1n corep coren core
+Xcore vdda vss inp inn vbn vcm vcmb s sb e eb a1p a1n corep coren core
 * thp raises the threshold, so it feeds the drain of the inp device (a1n)
 Xdac vdda vss idac a1n a1p sel0 sel0b sel1 sel1b sel2 sel2b sel3 sel3b sel4 sel4b sel5 sel5b
 + selcal selcalb rng rngb dac

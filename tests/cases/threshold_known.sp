@@ -8,6 +8,7 @@ Threshold search on a stand-in with a known offset and pixel-offset leak
 * expect-nth fine_mid_mv 2 2.046875 0.0005
 * expect-nth fine_mid_mv 3 2.234375 0.0005
 * expect resolution_uv 31.25 0.01
+* expect reset_shift_mv 0.21875 0.0005
 .include standin.spice
 .include ../../benches/fixture.inc
 .include ../../benches/drive.inc
