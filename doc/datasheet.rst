@@ -210,7 +210,7 @@ estimate from .noise, because ngspice has no periodic noise analysis. Corners ar
 
 The drawn core (``signoff/core.toml``, same run) passes the kit's DRC with no error and LVS, and
 its chain gain with the bias block and buffer as load is at least 50 at every corner. It covers
-50,324 um2 (504 by 100 um).
+49,769 um2 (504 by 99 um).
 
 .. image:: core_layout.png
    :alt: Layout of the core
@@ -283,12 +283,11 @@ Crossings
 
 ``make crossings`` runs each block's shortest bench at ss 1.08 V 85 C, ff 1.08 V 85 C,
 ff 1.08 V -20 C and tt with wcs and bcs passives, and the threshold and clock benches at the
-cold fast corners. Its tables are in ``crossings.md`` (run of commit 7bb6d45). Every row holds
-there but two. The fine threshold reads 1.20 mV at ff 1.32 V -20 C and 1.39 mV at ff 1.08 V
--20 C after a cycle at the opposite pixel reset level, under the 1.5 mV limit, and the function
-bench at ff 1.32 V -20 C and the range-change bench at tt with bcs passives stopped with
-ngspice's 'timestep too small', so those two have no figure. The wake-up stays within 8 cycles
-at 20 MS/s at every crossing that ran.
+cold fast corners. Its tables are in ``crossings.md`` (run of commit a02f4ea), and every row
+that it ran holds there. The fine threshold at mid code reads 1.70 to 1.77 mV at ff 1.32 V
+-20 C, 1.73 to 1.80 mV at ff 1.08 V -20 C and 2.27 to 2.42 mV at ss 1.08 V 85 C over pixel reset
+levels of -20, 0 and +20 mV. The noise estimate reaches 211 uV at ff 1.08 V 85 C. The wake-up
+stays within 9 cycles at 20 MS/s after pd and 8 after a range change at every crossing.
 
 Running
 -------

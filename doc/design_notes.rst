@@ -415,9 +415,13 @@ Probe runs at ff 1.32 V -20 C, from a copy of the crossing deck with its extract
   the vbn step to 0.06 mV and A1's step to 0.075 mV.
 
 Fix: vbp leaves the core (the input stage and core lose the port), and the global channel runs
-the drives s, sb, e and eb lowest with vdda between them and the bias lines. The cold fast
-threshold then read 1.73 to 1.83 mV over the three reset levels (``signoff sim
-signoff/crossings/crossings.toml threshold --corner ff_cold``).
+the drives s, sb, e and eb lowest with vdda between them and the bias lines. With that layout
+alone the cold fast threshold read 1.73 to 1.83 mV over the three reset levels (``signoff sim
+signoff/crossings/crossings.toml threshold --corner ff_cold``). With the longer loads below as
+well, ``make crossings`` of commit a02f4ea read 1.70 to 1.77 mV at ff 1.32 V -20 C, 1.73 to
+1.80 mV at ff 1.08 V -20 C and 2.27 to 2.42 mV at ss 1.08 V 85 C, and a largest shift with
+the reset level of 0.09 mV (at ss 85 C). A new project row, threshold_reset_shift, holds that
+shift to 0.15 mV at every CI corner.
 
 The same ripple had raised every stage's current during amplify, and with it the chain gain:
 without it the core's chain_gain read 76.7, 120.5 and 46.5 at tt, slow and fast (signoff run
@@ -529,7 +533,10 @@ CPU-s at slow and fast against about 2000 s). The threshold bench stopped at tt 
 too small' at the default, and the hit_timing margins moved by 20 ps, so those and the other
 benches keep trtol=1. The default is not safe everywhere either: in the crossing run of commit
 7bb6d45 the function bench at ff 1.32 V -20 C and wake_range at tt with bcs passives stopped
-with 'timestep too small', which signoff/pending lists.
+with 'timestep too small'. In the crossing run of commit a02f4ea, after the core lost its vbp
+track, both ran to the end with the same trtol and met their rows. The cause of the earlier
+stops was not looked into, so a stop at some other corner remains possible; signoff fails a
+run that stops, so it cannot pass unseen.
 
 The offset bench's search was also changed. Its interpolated estimate misses the trip point by
 the latch's own offset and kickback, 20 to 400 uV (about 150 uV at fast), so the checks 10 uV

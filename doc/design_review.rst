@@ -211,3 +211,30 @@ drawn core.
      - The extracted core's cost per simulated cycle is measured and every bench is budgeted
        from it.
      - CI run time and cost per cycle in the README.
+
+Later runs of the drawn core found one more fault, P1. It is listed here with the same columns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The fine threshold at mid code read 1.20 mV at ff 1.32 V -20 C with the pixel reset
+       level at -20 mV and 2.30 mV at +20 mV (crossing run of commit 7bb6d45). vbp ran through
+       the drawn core beside the s drive, 28.7 fF, and its kick reached vbn through the
+       sources' gate line, so every stage drew more current in amplify than in calibrate and
+       3 % of the reset offset passed the offset storage.
+     - high
+     - vbp leaves the core, whose devices never used it, and the drives run below vdda in the
+       global channel. Without the ripple the chain gain at fast fell from 52.7 to 46.5, so the
+       gain stages' loads grew from 95 to 105 um.
+     - ``threshold`` bench (project row threshold_reset_shift, 0.15 mV, at every CI corner;
+       the CI run of commit 2229a81 read shifts of 0.19, 0.16 and 0.22 mV at tt, slow and fast
+       on the old layout, which the row would have failed at all three), and at ff 1.32 V
+       -20 C by ``make crossings``. ``core_gain``
+       bench (row chain_gain in core.toml).

@@ -64,7 +64,7 @@ The noise at ff, 1.08 V, 85 C is 216 uV. The same run caught all four planted fa
 and 3 swapped (dac_linearity), the DAC's fine-range diode with 210 units instead of 318
 (model_fine_lsb, while model_agreement still holds), a calibration step that leaves out its
 64th read (logic_bench), and one finger of A1's quad on the wrong gate in the layout script
-(LVS). The core is 50,324 um2 (504 by 100 um).
+(LVS). The core is 49,769 um2 (504 by 99 um).
 
 The same figures come from a second clean-clone run of commit 6554950 (same circuit and
 benches, later docs), which passed in 30.8 minutes on 8 cores, just over the 30 minutes aimed
@@ -87,11 +87,11 @@ six times the replica current, so nothing waits for a slow node at wake-up.
 `make crossings` runs each block's shortest bench once at ss 1.08 V 85 C, ff 1.08 V 85 C,
 ff 1.08 V -20 C and tt with wcs and with bcs passives, the threshold bench at ss 85 C and at
 ff -20 C (both supplies), and the function and hit timing benches at ff 1.32 V -20 C, on the
-extracted core. Its tables are in `doc/crossings.md` (run of commit 7bb6d45). Every row holds
-there but the fine threshold at the cold fast corners, which reads 1.20 mV at ff 1.32 V -20 C
-and 1.39 mV at ff 1.08 V -20 C after a cycle at the opposite pixel reset level, and two runs
-stopped with ngspice's 'timestep too small' (function at ff 1.32 V -20 C, wake_range at tt with
-bcs passives). Both are listed in `signoff/pending`.
+extracted core. Its tables are in `doc/crossings.md` (run of commit a02f4ea), and every row
+that it ran is met there. The fine threshold at mid code reads 1.70 to 1.77 mV at ff 1.32 V
+-20 C and 2.27 to 2.42 mV at ss 1.08 V 85 C over pixel reset levels of -20, 0 and +20 mV, and
+the noise estimate 211 uV at ff 1.08 V 85 C, over the plan's aim of 200 uV and under the
+limit of 250 uV.
 
 ## Tools
 
@@ -147,13 +147,8 @@ The project needs:
 
 Every row of the specification is met at the three CI corners: the transistor rows on the
 extracted core, the calibration rows on the model, and the logic and flow rows on the
-calibration logic. `signoff/pending` lists what is still open:
+calibration logic. The crossing run of commit a02f4ea met every row it ran. `signoff/pending`
+lists nothing.
 
-- the fine threshold at the cold fast crossings (1.20 mV at ff 1.32 V -20 C and 1.39 mV at
-  ff 1.08 V -20 C in the crossing run of commit 7bb6d45);
-- two crossing runs that stopped with ngspice's 'timestep too small' (function at ff 1.32 V
-  -20 C, range changes at tt with bcs passives), in decks that use the solver's default
-  truncation control to halve their run time.
-
-The noise aim of 200 uV is met at the CI corners (196 uV at fast) but not at ff, 1.08 V, 85 C
-(216 uV), and `doc/design_notes.rst` says what was tried.
+The noise aim of 200 uV is not met at ff, 1.08 V, 85 C (211 uV in the crossing run), and
+`doc/design_notes.rst` says what was tried.
