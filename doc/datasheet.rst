@@ -197,8 +197,10 @@ Operating conditions
 Results
 -------
 
-The table below comes from the clean-clone CI run of commit 2229a81 (``.ci/run``, which runs
-``signoff run`` on both configurations; both ended ``SIGNOFF PASS``). Transistor rows run the
+The table below comes from the clean-clone CI run of commit f08e089 (``.ci/run``, which runs
+``signoff run`` on both configurations). core.toml ended ``SIGNOFF PASS`` and sinzero.toml
+``SIGNOFF FAIL`` on calibration_error alone (1.0006 LSB at tt, shown rounded below), which
+now stands in signoff/pending, so the product is not signed off. Transistor rows run the
 core from its extracted layout (Magic, capacitance only) and every other block from its
 schematic. signoff labels them "on the schematic" because the configuration is of kind models.
 The calibration rows come from the real-number model with parameters from block runs at the
@@ -229,16 +231,16 @@ threshold by 0.498 to 0.500 LSB.
 Offset and noise
 ----------------
 
-The residual input offset after autozero, before the start-up calibration, has a sigma of 0.097,
-0.064 and 0.155 mV at tt, slow and fast over 30 fixed-seed mismatch samples (``offset`` bench,
+The residual input offset after autozero, before the start-up calibration, has a sigma of 0.069,
+0.040 and 0.113 mV at tt, slow and fast over 30 fixed-seed mismatch samples (``offset`` bench,
 +15 mV pixel offset at reset, 20 uV resolution), so the stretch row of 0.2 mV is met too.
 
 .. image:: offset_histogram.png
    :alt: Residual offset of the 30 samples at fast
 
 The input noise estimate adds the amplify-phase noise from .noise to the noise that each
-coupling pair holds from calibrate, referred through the floating plate's divider. It is 166,
-153 and 196 uV at tt, slow and fast, and 216 uV at ff, 1.08 V, 85 C, against 250 uV. The noise
+coupling pair holds from calibrate, referred through the floating plate's divider. It is 164,
+151 and 194 uV at tt, slow and fast, and 211 uV at ff, 1.08 V, 85 C, against 250 uV. The noise
 held on C1 is the largest term.
 
 .. image:: noise_terms.png
@@ -263,17 +265,19 @@ code to found + thr, takes cal low and raises cal_done, 400 edges after reset re
 cal_saturated is set when the found code is 0 or 63 or the sum leaves 0 to 63.
 
 With the pixel at its reset level and the model's noise at each corner, the found code's
-threshold lies within 0.86, 0.50 and 0.66 fine LSB of the true residual offset at tt, slow and
+threshold lies within 1.0006, 0.50 and 0.98 fine LSB of the true residual offset at tt, slow and
 fast for offsets from -1.5 to +1.5 mV (``calibration`` bench, 31 offsets, seeds 1000 to 1030).
-At the noise limit of 250 uV the worst errors are 1.04, 1.19 and 1.26 LSB (``tclsh
-model/calibration.tcl`` on the same run's parameter files with ``--noise-uv 250``), so the one
-LSB row holds only at the estimated noise.
+The tt figure misses the one LSB row: one majority of 64 decisions went the wrong way at
+0.5 LSB from its threshold. Over 200 fresh-seed repeats of the bench on the model the worst of
+31 exceeds one LSB in 5 % of them at tt, none at slow and 17.5 % at fast; about 140 uV of noise
+at fast would be needed for 0.5 % (design notes, "Calibration error and noise"). At the noise
+limit of 250 uV the worst errors in the run of commit 2229a81 were 1.04, 1.19 and 1.26 LSB.
 
 .. image:: calibration_error.png
    :alt: Calibration error against offset
 
-The model and the extracted transistors agree on the trip point at mid code within 0.024 to
-0.071 mV (``model`` bench). The logic passes its self-checking bench in Icarus and Verilator, the
+The model and the extracted transistors agree on the trip point at mid code within 0.002 to
+0.058 mV (``model`` bench). The logic passes its self-checking bench in Icarus and Verilator, the
 reset test and Verilator's lint, and through the stock OpenROAD flow at the slow and fast
 Liberty corners with a 5 % derate it has 0.47 ns of setup and 0.14 ns of hold slack at a 50 ns
 clock, with no routing or antenna violation.

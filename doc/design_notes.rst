@@ -492,8 +492,9 @@ just after the decision, which is what the fit needs.
 
 The model and the extracted transistors then agree on the trip point at mid code within 14 to
 34 uV at the three CI corners (model bench), against 150 uV allowed. The model's chain gain at
-fast is 40.5, against about 100 in the plan's offset budget, which is the same shortfall as the
-core's row (51 at fast).
+fast was 40.5 then, against about 100 in the plan's offset budget, the same shortfall as the
+core's row (51 at fast). With the core's vbp track removed and the longer gain-stage loads it
+reads 49.6 (CI run of commit f08e089), and the core's row 56.6.
 
 Calibration length
 ------------------
@@ -546,3 +547,44 @@ first decision found, and bisects what is left. Replayed on the 90 recorded trip
 takes 6.9 cycles on average instead of 8.5. Six samples at slow and six at fast then took 38 CPU-s
 a run against about 57 s, and their trip points moved by 10 uV or less but for one of 19 uV,
 within the two searches' 20 uV resolution.
+
+Calibration error and noise
+---------------------------
+
+In the clean-clone CI run of commit f08e089 the calibration bench read 1.0006 LSB at tt, 0.50 at
+slow and 0.98 at fast, against 1 LSB (0.86, 0.50 and 0.66 in the run of commit 2229a81). At tt
+the run at -0.5 mV (seed 1010) ended on code 11 where code 12 was right: its residual offset
+lay on code 12's threshold, so the search's cal-shifted thresholds sat 0.5 LSB either side, and
+one majority of 64 decisions went the wrong way. With 164 uV of noise (1.3 fine LSB) each
+decision at 0.5 LSB from its threshold is wrong with a chance of 0.35, and a majority of 64 then
+with about 1 %.
+
+- Analysis on the model: the bench's compiled model and the parameter files of that CI run,
+  with seeds 200000 onwards instead of the bench's 1000 to 1030, 200 repeats of the bench's 31
+  offsets at each corner. A single calibration lands over 1 LSB off in 0.16 % of runs at tt,
+  none at slow and 0.65 % at fast; the worst of 31 passes 1 LSB in 5 % of the repeats at tt,
+  none at slow and 17.5 % at fast. With the fast parameters and the noise overridden, that
+  share is 0 at 120 uV, 0.5 % at 140 uV, 3.5 % at 160 uV and 7.5 % at 170 uV. The bench's
+  fixed seeds are kept, so the row reads as the run made it.
+- The noise is A1's and the 2 kohm source's, held on C1 over the calibrate bandwidth that the
+  8 ns settling row allows and added again in amplify (at fast 109 uV in amplify, 142 uV on C1,
+  70 uV on C2 in the same run). Narrower bandwidth is ruled out by a1_time_constant (6.8 to
+  7.0 ns at the CI corners, 7.6 ns at ss 85 C), and the timing and the 64 decisions a step are
+  the specification's.
+
+Three attempts, each ``signoff sim`` of the noise bench at fast with the core from its
+schematic (a copy of sinzero.toml without the core's layout key, in a scratch worktree of commit
+f08e089), against 213.7 uV for the unchanged schematic:
+
+1. C2 of 100 fF (two 5.66 um units) instead of 50 fF, CF kept: 207.4 uV (C2 term 64.6 to
+   49.7 uV). Settling was not run.
+2. A1 at 1.4 times its current (tail 35 units, bleeds of five units on 22.8 um of rppd, gm
+   replica tail of 17 units, so the bleeds and replica keep their densities): 191.0 uV.
+3. Both, with A1 at twice its current (tail 50 units, bleeds of seven units on 16.3 um, replica
+   24 units): 187.5 uV, and 161 uA of supply at tt against 170 uA (supply bench, same copy).
+
+The extracted core reads about 9 % below the schematic at fast (194 against 214 uV), so the best
+attempt would give about 170 uV, where the model still fails the worst of 31 in 7.5 % of
+repeats. Reaching 140 uV would need A1's noise power roughly halved again, which the supply
+limit leaves no room for. None of the attempts was kept; the row stands in signoff/pending with
+its best figure.

@@ -37,40 +37,36 @@ simulated from their schematics.
 ## Results
 
 The datasheet, `doc/datasheet.rst`, holds every row with its limit and its figure at tt, slow
-and fast. The figures below come from the clean-clone run of `.ci/run` of commit 2229a81, in
-which `signoff run` ended `SIGNOFF PASS` on both configurations. The core is simulated from its
-extracted layout (Magic, capacitance only) and every other block from its schematic; signoff's
-tables label these rows "on the schematic" because the configuration is of kind models. The
-calibration rows come from the real-number model with parameters from block runs at the same
-corner.
+and fast. The figures below come from the clean-clone run of `.ci/run` of commit f08e089. There
+`signoff run` ended `SIGNOFF PASS` on core.toml and `SIGNOFF FAIL` on sinzero.toml, whose only
+failed row was calibration_error (1.0006 LSB at tt); that row now stands in `signoff/pending`
+(see Status). The core is simulated from its extracted layout (Magic, capacitance only) and
+every other block from its schematic; signoff's tables label these rows "on the schematic"
+because the configuration is of kind models. The calibration rows come from the real-number
+model with parameters from block runs at the same corner.
 
 | Figure (bench) | Limit | tt | slow | fast |
 |---|---|---|---|---|
 | Wrong decisions at 10 MS/s (function) | 0 | 0 | 0 | 0 |
 | Wrong decisions after 20 mV overloads (overload) | 0 | 0 | 0 | 0 |
-| Residual input offset sigma, 30 samples (offset) | 0.4 mV | 0.097 mV | 0.064 mV | 0.155 mV |
-| Worst stored pair error 40 ns into calibrate (settling) | 2 % | 0.23 % | 0.62 % | 0.36 % |
-| Fine threshold at mid code, pixel reset -20, 0, +20 mV (threshold) | 1.5 to 2.5 mV | 1.80 to 2.11 | 1.92 to 2.17 | 1.64 to 2.08 |
-| Input noise, estimate from .noise (noise) | 250 uV | 166 uV | 153 uV | 196 uV |
+| Residual input offset sigma, 30 samples (offset) | 0.4 mV | 0.069 mV | 0.040 mV | 0.113 mV |
+| Worst stored pair error 40 ns into calibrate (settling) | 2 % | 0.29 % | 0.77 % | 0.27 % |
+| Fine threshold at mid code, pixel reset -20, 0, +20 mV (threshold) | 1.5 to 2.5 mV | 1.95 to 2.08 | 2.05 to 2.17 | 1.92 to 2.05 |
+| Input noise, estimate from .noise (noise) | 250 uV | 164 uV | 151 uV | 194 uV |
 | Supply current at 10 MS/s (supply) | 170 uA | 135 uA | | |
-| Calibration error, offsets -1.5 to +1.5 mV (calibration, model) | 1 LSB | 0.86 | 0.50 | 0.66 |
+| Calibration error, offsets -1.5 to +1.5 mV (calibration, model) | 1 LSB | 1.0006 (not met) | 0.50 | 0.98 |
 | Calibration length from reset (calibration, model) | 400 | 400 | 400 | 400 |
-| Model against extracted transistors at mid code (model) | 0.15 mV | 0.060 mV | 0.071 mV | 0.024 mV |
+| Model against extracted transistors at mid code (model) | 0.15 mV | 0.002 mV | 0.007 mV | 0.058 mV |
 | Logic bench failures, unknown outputs after reset (logic) | 0 | 0, 0 | | |
 | Setup and hold slack, slow and fast Liberty with 5 % derate, violations (flow) | 0 ns | 0.47, 0.14 ns, 0 | | |
 | Wrong decisions at 20 MS/s, stretch (overload20) | 0 | 0 | 0 | 0 |
 
-The noise at ff, 1.08 V, 85 C is 216 uV. The same run caught all four planted faults: DAC bits 0
+The noise at ff, 1.08 V, 85 C is 211 uV. The same run caught all four planted faults: DAC bits 0
 and 3 swapped (dac_linearity), the DAC's fine-range diode with 210 units instead of 318
 (model_fine_lsb, while model_agreement still holds), a calibration step that leaves out its
 64th read (logic_bench), and one finger of A1's quad on the wrong gate in the layout script
-(LVS). The core is 49,769 um2 (504 by 99 um).
-
-The same figures come from a second clean-clone run of commit 6554950 (same circuit and
-benches, later docs), which passed in 30.8 minutes on 8 cores, just over the 30 minutes aimed
-at. Its planted faults took 7.8 minutes at the end, after every row: the DAC fault reruns the
-130 operating points of `dac_codes` and the diode fault the whole model bench at every corner.
-The run of 2229a81 took 34.8 minutes with other simulations sharing the machine.
+(LVS). The core is 49,769 um2 (504 by 99 um). The run took 25.5 minutes on 8 cores (1530 s),
+411 s of it in the planted faults.
 
 ## Wake-up
 
@@ -145,10 +141,16 @@ The project needs:
 
 ## Status
 
-Every row of the specification is met at the three CI corners: the transistor rows on the
-extracted core, the calibration rows on the model, and the logic and flow rows on the
+Every row of the specification but one is met at the three CI corners: the transistor rows on
+the extracted core, the calibration rows on the model, and the logic and flow rows on the
 calibration logic. The crossing run of commit a02f4ea met every row it ran. `signoff/pending`
-lists nothing.
+lists the one row not met:
 
-The noise aim of 200 uV is not met at ff, 1.08 V, 85 C (211 uV in the crossing run), and
-`doc/design_notes.rst` says what was tried.
+- calibration_error: 1.0006 LSB at tt against 1 LSB. The noise of 150 to 195 uV is 1.2 to 1.6
+  fine LSB, so one majority of 64 decisions can go the wrong way; the model misses 1 LSB in
+  5 % (tt) to 17.5 % (fast) of fresh-seed repeats of the bench, and would need about 140 uV at
+  fast. Three recorded attempts on the noise reached 187 uV at fast on the schematic
+  (`doc/design_notes.rst`, "Calibration error and noise").
+
+`signoff run signoff/sinzero.toml` therefore ends `SIGNOFF OPEN`, which is not a sign-off. The
+noise aim of 200 uV is not met at ff, 1.08 V, 85 C (211 uV).
