@@ -68,7 +68,7 @@ and 3 swapped (dac_linearity), the DAC's fine-range diode with 210 units instead
 (LVS). The core is 49,769 um2 (504 by 99 um). The run took 25.5 minutes on 8 cores (1530 s),
 411 s of it in the planted faults.
 A second clean-clone run, of commit cc17e04 (the same circuit with calibration_error in
-`signoff/pending`), gave the same figures, ended `SIGNOFF OPEN` on sinzero.toml and `SIGNOFF
+`signoff/pending`), gave the same figures in the generated results table, ended `SIGNOFF OPEN` on sinzero.toml and `SIGNOFF
 PASS` on core.toml, exited 0, and took 29.6 minutes (1773 s).
 
 ## Wake-up
