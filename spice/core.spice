@@ -2,8 +2,10 @@
 
 * FIRST STAGE
 XA1 vdda vss inp inn a1p a1n vbn input_stage
-* Each coupling capacitor is drawn as equal units in common centroid. The unit side keeps the
-* total, perimeter included, within 0.2 % of the single plate it replaces.
+* Each coupling capacitor is split into equal units, and the unit side keeps the total,
+* perimeter included, within 0.2 % of the single plate it replaces. The drawn core places a
+* pair's p units on one side of its stage and the n units on the other, with end dummies, so
+* the halves are not in common centroid.
 XC1P1 x2p a1p cap_cmim w=5.63u l=5.63u  ; 200 fF for kT/C in four units
 XC1P2 x2p a1p cap_cmim w=5.63u l=5.63u  ; 200 fF for kT/C in four units
 XC1P3 x2p a1p cap_cmim w=5.63u l=5.63u  ; 200 fF for kT/C in four units
