@@ -2,7 +2,7 @@ Sinzero input-referred noise estimate from .noise, amplify phase plus sampled no
 .include ../spice/sinzero.spice
 .include fixture.inc
 .include drive.inc
-.include amplify_hold.inc
+.include plate_hold.inc
 .param tcyc=100n tper=100n tcal=45n tamp=48n tlat=88n tend=98n vcmi=0.7
 .param code=16 rng=0 calbit=0 pixoff=0 sig1=0 sig2=0 per1=1 per2=1
 .include noise_sum.inc
