@@ -85,9 +85,9 @@ foreach name x2p x2n x3p x3n x4p x4n corep coren vcm vcmb
   if error_mv > worst_mv
     let worst_mv = error_mv
   end
-  let amplify_v = level[index]
+  let transient_v = level[index]
   let held_v = held[index]
-  echo "amplify_$name = $&amplify_v"
+  echo "transient_$name = $&transient_v"
   echo "held_$name = $&held_v"
   if error_mv > tolerance_mv
     echo "error: $name is held $&error_mv mV from its amplify level, more than $&tolerance_mv mV"

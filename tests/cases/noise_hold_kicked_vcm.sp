@@ -1,6 +1,8 @@
 Plate hold of the noise bench on a stand-in whose vcm is still recovering from phi_amp at the end of the transient
 * expect-error vcm is held
-* expect-absent input_uvrms
+* expect transient_vcm 0.6163 0.001
+* expect held_vcm 0.6 0.0001
+* expect held_x2p 0.590 0.0005
 .include standin_plates.spice
 .include ../../benches/fixture.inc
 .include ../../benches/drive.inc

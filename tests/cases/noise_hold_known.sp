@@ -1,12 +1,12 @@
 Plate hold of the noise bench on a stand-in whose plates shift by known amounts in amplify
-* expect amplify_x2p 0.590 0.0005
+* expect transient_x2p 0.590 0.0005
 * expect held_x2p 0.590 0.0005
-* expect amplify_x3n 0.578 0.0005
+* expect transient_x3n 0.578 0.0005
 * expect held_x3n 0.578 0.0005
-* expect amplify_x4p 0.595 0.0005
-* expect amplify_corep 0.435 0.0005
+* expect transient_x4p 0.595 0.0005
+* expect transient_corep 0.435 0.0005
 * expect held_coren 0.432 0.0005
-* expect amplify_vcm 0.6 0.0001
+* expect transient_vcm 0.6 0.0001
 * expect held_error_mv 0 0.01
 .include standin_plates.spice
 .include ../../benches/fixture.inc

@@ -1,6 +1,6 @@
 Plate hold of the noise bench when its transient stops early, as at a step too small
 * expect-error stopped at
-* expect-absent amplify_x2p
+* expect-absent transient_x2p
 * expect-absent held_error_mv
 .include standin_plates.spice
 .include ../../benches/fixture.inc
