@@ -6,7 +6,7 @@ CORNER  ?= tt
 
 MAGICRC  = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: sim check-tools unit signoff test lock crossings clean layout layout-png calibration logic flow plots
+.PHONY: sim check-tools unit signoff test lock crossings clean layout layout-png calibration calibration-stats logic flow plots
 
 sim: check-tools
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
@@ -70,6 +70,14 @@ crossings: check-tools
 calibration:
 	@test -n "$(PARAMS)" || { echo "error: give the parameter file as PARAMS=FILE"; exit 1; }
 	tclsh model/calibration.tcl $(PARAMS) build/calibration $(if $(NOISE_UV),--noise-uv $(NOISE_UV))
+
+# Outside CI: the calibration bench's 31 offsets on fresh seed sets at tt, slow and fast, with the
+# parameter files of a signoff run folder (RUN=DIR), at their own noise and at 250 uV
+JOBS ?= 4
+SETS ?= 200
+calibration-stats:
+	@test -n "$(RUN)" || { echo "error: give the signoff run folder as RUN=DIR"; exit 1; }
+	tclsh scripts/calibration_stats.tcl $(RUN) build/calibration_stats --jobs $(JOBS) --sets $(SETS)
 
 # Datasheet plots and results table from the last whole signoff run of sinzero.toml (gnuplot,
 # outside CI)

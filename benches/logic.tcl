@@ -84,16 +84,19 @@ write_text $params [join {
     "range_tau_ns 200"
 } \n]\n
 
-# Offsets of 3 mV land mid-range, so the thr sweep saturates, and +-40 mV drive the search to
-# either end. The pattern run feeds counts of exactly 32 and 31 hits from the bench.
+# Offsets of 0.9 and -0.66 mV land inside the window, a fifth of an LSB below and above a
+# bracket's midpoint in the fine range with no noise, and +-40 mV drive the search to either
+# end. The pattern run feeds counts of exactly 32 and 31 hits and pooled counts of 96 and 95.
 set runs {
     noisy   {+seed=1 +offset_mv=0.06}
-    quiet   {+seed=2 +offset_mv=3 +noise_uv=0}
-    mid     {+seed=3 +offset_mv=3}
-    high    {+seed=4 +offset_mv=40 +want_found=63}
-    low     {+seed=5 +offset_mv=-40 +noise_uv=0 +want_found=0}
-    pattern {+seed=6 +pattern}
+    quiet   {+seed=2 +offset_mv=0.9 +noise_uv=0}
+    below   {+seed=3 +offset_mv=-0.66 +noise_uv=0}
+    mid     {+seed=4 +offset_mv=0.9}
+    high    {+seed=5 +offset_mv=40 +want_found=31}
+    low     {+seed=6 +offset_mv=-40 +noise_uv=0 +want_found=0}
+    pattern {+seed=7 +pattern}
 }
+set covered {saturated_low saturated_high rounded_up rounded_down ties}
 
 # ICARUS
 set icarus [file join $dir icarus]
@@ -102,18 +105,23 @@ run [file join $icarus build.log] iverilog -g2012 -o [file join $icarus logic_tb
 set failures 0
 set checks 0
 set saturated 0
+foreach name $covered {set cases($name) 0}
 dict for {name plusargs} $runs {
     set log [run [file join $icarus $name.log] vvp -n [file join $icarus logic_tb.vvp] +params=$params {*}$plusargs]
     incr failures [figure $log failures]
     incr checks [figure $log checks]
     incr saturated [figure $log saturated]
     figure $log calibrations
+    foreach case $covered {incr cases($case) [figure $log $case]}
 }
 if {$checks == 0 || $saturated == 0} {fail "the Icarus runs checked $checks cycles, $saturated of them saturated"}
+foreach name $covered {
+    if {$cases($name) == 0} {fail "no Icarus run completed a calibration with $name"}
+}
 
 # RESET TEST
 run [file join $icarus reset_build.log] iverilog -g2012 -o [file join $icarus logic_reset_tb.vvp] {*}$reset_sources
-set log [run [file join $icarus reset.log] vvp -n [file join $icarus logic_reset_tb.vvp] +params=$params +seed=7]
+set log [run [file join $icarus reset.log] vvp -n [file join $icarus logic_reset_tb.vvp] +params=$params +seed=8]
 set unknown [figure $log unknown_outputs]
 if {[figure $log reset_checks] == 0} {fail "the reset test checked nothing"}
 

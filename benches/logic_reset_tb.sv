@@ -2,6 +2,8 @@
 
 module logic_reset_tb;
 
+    localparam int WAIT_CYCLES = 15;
+
     // CLOCKS AND PIXEL
     logic phi_cal = 1'b0;
     logic phi_amp = 1'b0;
@@ -40,7 +42,7 @@ module logic_reset_tb;
         .code(code), .range(range), .cal(cal), .pd(pd), .hit(model_hit)
     );
 
-    sinzero_cal dut (
+    sinzero_cal #(.WAIT_CYCLES(WAIT_CYCLES)) dut (
         .clk(phi_cal), .rst_n(rst_n), .hit(hit), .thr(thr), .range(range), .pd(pd),
         .code(code), .cal(cal), .cal_done(cal_done), .cal_saturated(cal_saturated)
     );
@@ -110,8 +112,26 @@ module logic_reset_tb;
         pd = 1'b0;
         cycles(600);
 
-        if (completed != 2) begin
-            $display("error: cal_done rose %0d times, not twice", completed);
+        // THIRD RESET, IN THE ROUNDING STEP
+        range = 1'b0;
+        cycles(WAIT_CYCLES + 5 * 64 + 20);
+        if (cal !== 1'b1) begin
+            $display("error: the third reset did not come in the rounding step");
+            $fatal(1);
+        end
+        released = 1'b0;
+        forced_hit = 1'bx;
+        thr = 5'bx;
+        rst_n = 1'b0;
+        cycles(3);
+        thr = 5'd17;
+        cycles(1);
+        rst_n = 1'b1;
+        released = 1'b1;
+        cycles(600);
+
+        if (completed != 3) begin
+            $display("error: cal_done rose %0d times, not three times", completed);
             $fatal(1);
         end
         $display("reset_checks = %0d", checks);

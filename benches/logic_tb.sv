@@ -3,8 +3,10 @@
 module logic_tb;
 
     localparam int WAIT_CYCLES = 15;
-    localparam int SEARCH_END = WAIT_CYCLES + 6 * 64;  // edges from the start of the wait to cal_done
-    localparam int CALIBRATIONS = 8;                   // completed by the sequence below
+    localparam int ROUND_START = WAIT_CYCLES + 5 * 64;  // edges from the start of the wait to the rounding step
+    localparam int SEARCH_END = WAIT_CYCLES + 6 * 64;   // edges from the start of the wait to cal_done
+    localparam int CALIBRATIONS = 8;                    // completed by the sequence below
+    localparam int SATURATED_CALIBRATIONS = 12;         // the same, when every search saturates
     localparam int PRINTED_FAILURES = 20;
 
     // CLOCKS AND PIXEL
@@ -50,72 +52,118 @@ module logic_tb;
     );
 
     // REFERENCE
-    // since counts the edges from the one that started the wait, and is -1 while idle.
+    // since counts the edges from the one that started the wait, and is -1 while idle. Step 5 is
+    // the rounding step.
     int         since = -1;
     logic       range_seen = 1'b0;
     logic [4:0] thr_seen = 5'd0;
     logic       history [1:SEARCH_END];  // hit read at each edge after the wait began
     int         want_found = -1;
     int         calibrations = 0;
+    int         saturated_ends = 0;
+    int         saturated_low = 0;
+    int         saturated_high = 0;
+    int         rounded_up = 0;
+    int         rounded_down = 0;
+    int         ties = 0;
     int         checks = 0;
     int         saturated = 0;
     int         failures = 0;
 
-    function automatic logic [5:0] found_after(input int steps);
-        logic [5:0] found;
-        int count;
-        found = 6'd0;
-        for (int step = 0; step < steps; step++) begin
-            count = 0;
-            for (int read = 1; read <= 64; read++)
-                if (history[WAIT_CYCLES + 64 * step + read] === 1'b1) count++;
-            if (count >= 32) found[5 - step] = 1'b1;
-        end
+    function automatic int hits_of(input int step);
+        int count = 0;
+        for (int read = 1; read <= 64; read++)
+            if (history[WAIT_CYCLES + 64 * step + read] === 1'b1) count++;
+        return count;
+    endfunction
+
+    function automatic int found_after(input int steps);
+        int found = 0;
+        for (int step = 0; step < steps; step++)
+            if (hits_of(step) >= 32) found += 16 >> step;
         return found;
     endfunction
 
-    task automatic fail(input string output_name, input int expected, input logic [5:0] seen);
+    function automatic int trial_of(input int step);
+        return found_after(step) + (16 >> step);
+    endfunction
+
+    function automatic bit ends_saturated;
+        return found_after(5) == 0 || found_after(5) == 31;
+    endfunction
+
+    // The bracket's two codes are looked up among the codes that the search tried, and -1 marks a
+    // code that it never tried.
+    function automatic int pooled_hits;
+        int found = found_after(5);
+        int low_step = -1;
+        int high_step = -1;
+        for (int step = 0; step < 5; step++) begin
+            if (trial_of(step) == found) low_step = step;
+            if (trial_of(step) == found + 1) high_step = step;
+        end
+        if (low_step < 0 || high_step < 0) return -1;
+        return hits_of(low_step) + hits_of(high_step) + hits_of(5);
+    endfunction
+
+    function automatic int rounded;
+        if (ends_saturated()) return found_after(5);
+        return found_after(5) + ((pooled_hits() >= 96) ? 1 : 0);
+    endfunction
+
+    task automatic fail(input string output_name, input int expected, input int seen);
         failures++;
         if (failures <= PRINTED_FAILURES)
             $display("check failed at %0t: %s expected %0d seen %0d", $time, output_name, expected, seen);
     endtask
 
     task automatic check_outputs;
-        logic [5:0] want_code;
-        logic       want_cal;
-        logic       want_done;
-        logic       want_saturated;
-        logic [5:0] found;
-        int         total;
-        int         step;
+        int want_code;
+        logic want_cal;
+        logic want_done;
+        logic want_saturated;
 
         want_cal = 1'b0;
         want_done = 1'b0;
         want_saturated = 1'b0;
-        if (since < 0) begin
-            want_code = 6'd16;
-        end else if (since < WAIT_CYCLES) begin
-            want_code = 6'd32;
-            want_cal = 1'b1;
-        end else if (since < SEARCH_END) begin
-            step = (since - WAIT_CYCLES) / 64;
-            want_code = found_after(step) | (6'd32 >> step);
+        if (since < WAIT_CYCLES) begin
+            want_code = 16;
+        end else if (since < ROUND_START) begin
+            want_code = trial_of((since - WAIT_CYCLES) / 64);
+        end else if (!ends_saturated() && since < SEARCH_END) begin
+            want_code = found_after(5) + 1;
             want_cal = 1'b1;
         end else begin
-            found = found_after(6);
-            total = int'(found) + int'(thr_seen);
-            want_code = (total > 63) ? 6'd63 : 6'(total);
+            want_code = rounded() + int'(thr_seen);
             want_done = 1'b1;
-            want_saturated = (found == 6'd0) || (found == 6'd63) || (total > 63);
+            want_saturated = ends_saturated();
         end
 
         checks++;
         if (want_saturated) saturated++;
-        if (code !== want_code) fail("code", int'(want_code), code);
-        if (cal !== want_cal) fail("cal", int'(want_cal), {5'd0, cal});
-        if (cal_done !== want_done) fail("cal_done", int'(want_done), {5'd0, cal_done});
+        if (want_code > 63) fail("code in range", 63, want_code);
+        if (code !== 6'(want_code)) fail("code", want_code, int'(code));
+        if (cal !== want_cal) fail("cal", int'(want_cal), int'(cal));
+        if (cal_done !== want_done) fail("cal_done", int'(want_done), int'(cal_done));
         if (cal_saturated !== want_saturated)
-            fail("cal_saturated", int'(want_saturated), {5'd0, cal_saturated});
+            fail("cal_saturated", int'(want_saturated), int'(cal_saturated));
+    endtask
+
+    task automatic count_calibration;
+        int pooled;
+        calibrations++;
+        if (ends_saturated()) begin
+            saturated_ends++;
+            if (found_after(5) == 0) saturated_low++;
+            else saturated_high++;
+        end else begin
+            pooled = pooled_hits();
+            if (pooled < 0) fail("bracket codes read", 1, 0);
+            else if (pooled > 96) rounded_up++;
+            else if (pooled == 96) ties++;
+            else rounded_down++;
+        end
+        if (want_found >= 0 && rounded() != want_found) fail("found code", want_found, rounded());
     endtask
 
     always @(negedge rst_n) since = -1;
@@ -126,15 +174,9 @@ module logic_tb;
             else if (since < 0 || range !== range_seen) since = 0;
             else since = since + 1;
             if (since > 0 && since <= SEARCH_END) history[since] = hit;
-            if (since == SEARCH_END) begin
-                if (pattern) want_found = (calibrations % 2 == 0) ? 42 : 21;
-                calibrations++;
-                if (want_found >= 0 && int'(found_after(6)) != want_found) begin
-                    failures++;
-                    $display("check failed at %0t: found code expected %0d seen %0d",
-                             $time, want_found, found_after(6));
-                end
-            end
+            if (pattern && since == ROUND_START)
+                want_found = ((calibrations % 2 == 0) ? 21 : 10) + (((calibrations / 2) % 2 == 0) ? 1 : 0);
+            if (since == (ends_saturated() ? ROUND_START : SEARCH_END)) count_calibration();
             range_seen = range;
             thr_seen = thr;
         end
@@ -144,17 +186,22 @@ module logic_tb;
     end
 
     // HIT PATTERN
-    // Steps alternate 32 and 31 hits out of 64, spread over the step, so the search finds 42
-    // and 21 in turn. Every decision outside a step is a hit.
+    // Search steps alternate 32 and 31 hits out of 64, spread over the step, so the search finds
+    // 21 and 10 in turn, and the bracket holds 63 hits. The rounding step adds 33 (an exact tie
+    // of 96, rounded up) or 32 (95, rounded down) in turn every second calibration. Every
+    // decision outside a step is a hit.
     function automatic logic next_pattern_hit;
         int position;
         int step;
         int read;
+        int hits;
         position = since + 1 - WAIT_CYCLES;
         if (since < 0 || position < 1 || position > 6 * 64) return 1'b1;
         step = (position - 1) / 64;
         read = (position - 1) % 64;
-        return ((read * 37) % 64) < (((step + calibrations) % 2 == 0) ? 32 : 31);
+        if (step == 5) hits = ((calibrations / 2) % 2 == 0) ? 33 : 32;
+        else hits = ((step + calibrations) % 2 == 0) ? 32 : 31;
+        return ((read * 37) % 64) < hits;
     endfunction
 
     // STIMULUS
@@ -198,13 +245,17 @@ module logic_tb;
         range = 1'b0;
         cycles(30);
         range = 1'b1;
-        cycles(WAIT_CYCLES + 128);  // read at the second step's decision
+        cycles(WAIT_CYCLES + 128);   // read at the second step's decision
         range = 1'b0;
-        cycles(WAIT_CYCLES + 64);   // read at the first step's decision
+        cycles(WAIT_CYCLES + 64);    // read at the first step's decision
         range = 1'b1;
-        cycles(SEARCH_END);         // read at the edge that would finish
+        cycles(SEARCH_END);          // read at the edge that would finish rounding
         range = 1'b0;
         cycles(SEARCH_END - 1);
+        range = 1'b1;
+        cycles(ROUND_START);         // read at the last search step's decision, where a saturated search ends
+        range = 1'b0;
+        cycles(ROUND_START + 1);     // read at the rounding step's first decision
         range = 1'b1;
         cycles(WAIT_CYCLES + 150);
         range = 1'b0;
@@ -235,6 +286,10 @@ module logic_tb;
         cycles(3);
         pd = 1'b0;
         range = 1'b0;
+        cycles(ROUND_START + 20);   // inside the rounding step
+        pd = 1'b1;
+        cycles(2);
+        pd = 1'b0;
         cycles(SEARCH_END + 10);
         pd = 1'b1;
         cycles(1);
@@ -267,13 +322,25 @@ module logic_tb;
         sweep_thr();
         cycles(5);
 
-        if (calibrations != CALIBRATIONS) begin
+        // A saturated search ends before the rounding step, so four restarts that come later
+        // find it completed.
+        if (saturated_ends == 0 && calibrations != CALIBRATIONS) begin
             $display("error: the sequence completed %0d calibrations, not %0d", calibrations, CALIBRATIONS);
+            $fatal(1);
+        end
+        if (saturated_ends > 0 && (saturated_ends != calibrations || calibrations != SATURATED_CALIBRATIONS)) begin
+            $display("error: the sequence completed %0d calibrations, %0d of them saturated, not %0d, all saturated",
+                     calibrations, saturated_ends, SATURATED_CALIBRATIONS);
             $fatal(1);
         end
         $display("checks = %0d", checks);
         $display("calibrations = %0d", calibrations);
         $display("saturated = %0d", saturated);
+        $display("saturated_low = %0d", saturated_low);
+        $display("saturated_high = %0d", saturated_high);
+        $display("rounded_up = %0d", rounded_up);
+        $display("rounded_down = %0d", rounded_down);
+        $display("ties = %0d", ties);
         $display("failures = %0d", failures);
         $finish;
     end

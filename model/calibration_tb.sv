@@ -55,12 +55,14 @@ module calibration_tb;
   // are counted from there up to the one that raises cal_done.
   initial begin
     int cycles;
+    int rounding_cycles;  // cycles with cal high
 
     if (!$value$plusargs("reset_mv=%f", vpix_mv)) vpix_mv = 0.0;
     if (!$value$plusargs("cycle_limit=%d", cycle_limit)) cycle_limit = 1000;
 
     #220 rst_n = 1'b1;
     cycles = 0;
+    rounding_cycles = 0;
     while (cal_done !== 1'b1) begin
       if (cycles == cycle_limit) begin
         $display("error: no cal_done within %0d cycles of reset release", cycle_limit);
@@ -68,12 +70,14 @@ module calibration_tb;
       end
       @(posedge phi_cal);
       #1 cycles++;
+      if (cal === 1'b1) rounding_cycles++;
     end
 
     $display("code = %0d", code);
     $display("cycles = %0d", cycles);
     $display("saturated = %0d", cal_saturated);
-    $display("threshold_mv = %.6f", model.settled_threshold_mv(code, 1'b0, 1'b0));
+    $display("rounding_cycles = %0d", rounding_cycles);
+    $display("threshold_mv = %.6f", model.settled_threshold_mv(code, 1'b0, cal));
     $display("residual_mv = %.6f", model.residual_offset_mv());
     $display("lsb_mv = %.6f", model.lsb_fine_mv);
     $finish(0);

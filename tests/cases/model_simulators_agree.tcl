@@ -1,10 +1,10 @@
 # expect probe_lines 114 0
-# expect calibration_lines 408 0
+# expect calibration_lines 409 0
 # expect differing_lines 0 0
 # Icarus and Verilator run the same seeds through the probe (pd, range changes and noise near
 # the threshold) and through the calibration bench, and every printed line must match. The probe
 # prints 58 cycles, 55 decisions after pd and its hit count. The calibration bench prints 402
-# decisions up to 1 ns after the 400th clock edge from reset release, and six figures.
+# decisions up to 1 ns after the 400th clock edge from reset release, and seven figures.
 # Verilator's own closing lines start with a dash and are left out.
 set run build/tests/model_simulators_agree
 file delete -force $run
