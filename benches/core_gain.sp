@@ -40,7 +40,10 @@ Xbuffer vdda 0 outp outn latp latn vbn buffer
 * cycle and step between the two cycles. Injection at the switch edges is the same in both
 * cycles and drops out of the difference.
 save outp outn
+set transient_case = "the gain run"
+set transient_end = 200n
 tran 0.1n 200n
+.include transient_reached.inc
 let out = v(outp) - v(outn)
 meas tran first_before find out at=47.5n
 meas tran first_after find out at=85n

@@ -40,7 +40,10 @@ while k < length(codes)
   alterparam sig1 = $&s
   alterparam sig2 = $&opposite
   reset
+  set transient_case = "case $&k"
+  set transient_end = $&stop
   tran 1n $&stop
+.include transient_reached.inc
   meas tran early_level find v(hit) at=$&early_read
   meas tran late_level find v(hit) at=$&late_read
   meas tran supply_level find v(vddd) at=$&late_read

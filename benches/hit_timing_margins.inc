@@ -7,7 +7,10 @@ let cycle = strobe[6]
 let first = 1
 let last = 2
 let stop = (last + 1.25)*cycle
+set transient_case = "the margin run"
+set transient_end = $&stop
 tran 0.1n $&stop
+.include transient_reached.inc
 
 meas tran supply_level find v(vddd) at=$&cycle
 let half = supply_level/2

@@ -116,7 +116,10 @@ alterparam pixoff = 0
 reset
 save xdut.xcore.x2p xdut.xcore.x2n xdut.xcore.x3p xdut.xcore.x3n xdut.xcore.x4p xdut.xcore.x4n
 + xdut.corep xdut.coren
+set transient_case = "the chain run"
+set transient_end = 190n
 tran 1n 190n
+.include transient_reached.inc
 let node1 = v(xdut.xcore.x2p) - v(xdut.xcore.x2n)
 let node2 = v(xdut.xcore.x3p) - v(xdut.xcore.x3n)
 let node3 = v(xdut.xcore.x4p) - v(xdut.xcore.x4n)

@@ -40,7 +40,10 @@ Chit hit 0 10f
 * Decision delay from phi_latch to q and qb half the rail apart, for each cycle's input at the
 * latch, the sign of each decision, and the flip-flop clock's delay.
 save vddd phi_latch q qb ffclk latp latn
+set transient_case = "the latch run"
+set transient_end = 600n
 tran 0.5n 600n
+.include transient_reached.inc
 meas tran supply_level find v(vddd) at=50n
 let half = supply_level/2
 let split = abs(v(q) - v(qb))

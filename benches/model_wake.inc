@@ -19,7 +19,10 @@ Vthn thn 0 {vdd-0.45}
 .control
 * The DAC's differential current, read as the currents of the two holding sources.
 save vbn idac @vthp[i] @vthn[i]
+set transient_case = "the wake run"
+set transient_end = 10u
 tran 2n 10u
+.include transient_reached.inc
 let current = @vthp[i] - @vthn[i]
 meas tran vbn_final find v(vbn) at=3.9u
 meas tran fine_final find current at=3.9u

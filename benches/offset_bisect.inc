@@ -78,6 +78,12 @@ while done eq 0
   else
     resume
   end
+  set transient_case = "cycle $&k"
+  set transient_end = $&stop_at
+  if stop_end lt stop_at
+    set transient_end = $&stop_end
+  end
+.include transient_reached.inc
   delete all
 
   let t_read = start + 99n

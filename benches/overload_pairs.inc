@@ -23,7 +23,10 @@ while k < length(first)
   alterparam sig1 = $&s1
   alterparam sig2 = $&s2
   reset
+  set transient_case = "pair $&k"
+  set transient_end = $&stop
   tran 1n $&stop
+.include transient_reached.inc
   meas tran overload_level find v(hit) at=$&first_read
   meas tran hit_level find v(hit) at=$&second_read
   meas tran supply_level find v(vddd) at=$&second_read

@@ -20,7 +20,10 @@ end
 alter @vsig2_p[pulse] = [ 0 20m 99n 1n 1n 1 1 ]
 alter @vsig2_n[pulse] = [ 0 -20m 99n 1n 1n 1 1 ]
 
+set transient_case = "the calibrate run"
+set transient_end = 500n
 tran 1n 500n
+.include transient_reached.inc
 let pair1 = v(xdut.a1p) - v(xdut.xcore.x2p) - v(xdut.a1n) + v(xdut.xcore.x2n)
 let pair2 = v(xdut.xcore.a2p) - v(xdut.xcore.x3p) - v(xdut.xcore.a2n) + v(xdut.xcore.x3n)
 let pair3 = v(xdut.xcore.a3p) - v(xdut.xcore.x4p) - v(xdut.xcore.a3n) + v(xdut.xcore.x4n)

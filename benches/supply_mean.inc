@@ -1,6 +1,9 @@
 .control
 save vdda#branch vddd#branch
+set transient_case = "the supply run"
+set transient_end = 1.5u
 tran 1n 1.5u
+.include transient_reached.inc
 meas tran analog_a avg i(vdda) from=0.5u to=1.5u
 meas tran digital_a avg i(vddd) from=0.5u to=1.5u
 let analog_ua = -1e6*analog_a

@@ -119,7 +119,10 @@ end
 alter @vsig1_p[pwl] = inputs_p
 alter @vsig1_n[pwl] = inputs_n
 
+set transient_case = "wake part $&part"
+set transient_end = $&stop
 tran 1n $&stop
+.include transient_reached.inc
 
 * SAMPLES
 * Levels are taken once a cycle just before the strobe, where the DAC current flows, and the
