@@ -63,6 +63,7 @@ crossings: check-tools
 	  --corner ss_hot,ff_low_hot,ff_low_cold,tt_wcs,tt_bcs --out build/crossings/blocks
 	-$(SIGNOFF) sim $(CROSSINGS) threshold --corner ss_hot,ff_cold,ff_low_cold --out build/crossings/threshold
 	-$(SIGNOFF) sim $(CROSSINGS) function hit_timing --corner ff_cold --out build/crossings/clocks
+	-$(SIGNOFF) sim $(CROSSINGS) function wake_pd wake_range --samples 0 --corner ss_high_cold --out build/crossings/high_supply
 	tclsh scripts/crossings.tcl > build/crossings/crossings.md
 	cp build/crossings/crossings.md doc/crossings.md
 

@@ -6,9 +6,12 @@ Iref ibias 0 5u
 Cref ibias 0 1p                 ; pad and wiring of the reference pin
 
 * PHASE CLOCKS THROUGH DRIVERS
-Vcal_src cal_src 0 PULSE({vdd} 0 {tcal} 1n 1n {tcyc-tcal-2n} {tper})
-Vamp_src amp_src 0 PULSE(0 {vdd} {tamp} 1n 1n {tlat-tamp-1n} {tper})
-Vlat_src lat_src 0 PULSE(0 {vdd} {tlat} 1n 1n {tend-tlat-1n} {tper})
+* The sources' edges are 100 ps, near the drivers' own, so each driver switches between the two
+* breakpoints of its source's edge. A 1 ns ramp let the solver grow its step across a driver's
+* whole switching, halfway up the ramp, and stop there ('timestep too small').
+Vcal_src cal_src 0 PULSE({vdd} 0 {tcal} 0.1n 0.1n {tcyc-tcal-1.1n} {tper})
+Vamp_src amp_src 0 PULSE(0 {vdd} {tamp} 0.1n 0.1n {tlat-tamp-0.1n} {tper})
+Vlat_src lat_src 0 PULSE(0 {vdd} {tlat} 0.1n 0.1n {tend-tlat-0.1n} {tper})
 Xdrv_cal phi_cal cal_src vdrv 0 sg13g2_buf_4
 Xdrv_amp phi_amp amp_src vdrv 0 sg13g2_buf_4
 Xdrv_lat phi_latch lat_src vdrv 0 sg13g2_buf_4

@@ -10,9 +10,10 @@ proc read_file {path} {
 set root [file dirname [file dirname [file normalize [info script]]]]
 set runs [file join $root build crossings]
 set groups {
-    blocks    "Each block's shortest bench at the crossing corners"
-    threshold "Fine threshold at mid code, hot slow and cold fast"
-    clocks    "Hit timing and decisions at ff, 1.32 V, -20 C"
+    blocks      "Each block's shortest bench at the crossing corners"
+    threshold   "Fine threshold at mid code, hot slow and cold fast"
+    clocks      "Hit timing and decisions at ff, 1.32 V, -20 C"
+    high_supply "Decisions and wake-up at ss, 1.32 V, -20 C"
 }
 
 
@@ -35,6 +36,7 @@ set lines [list "# Corner crossings" "" \
     "| ff_low_hot | ff | 1.08 V | 85 C | bcs |" \
     "| ff_low_cold | ff | 1.08 V | -20 C | bcs |" \
     "| ff_cold | ff | 1.32 V | -20 C | bcs |" \
+    "| ss_high_cold | ss | 1.32 V | -20 C | wcs |" \
     "| tt_wcs | tt | 1.2 V | 27 C | wcs |" \
     "| tt_bcs | tt | 1.2 V | 27 C | bcs |" ""]
 foreach {group title} $groups {
