@@ -8,7 +8,7 @@ Sinzero wake-up after power-down at 20 MS/s, code 32
 * the control block reads its sequence from this source
 Vwake_part wake_part 0 1
 * Solver default here (trtol 7, against 1 for the whole configuration): the same figures
-* at the CI corners and at ss, 1.32 V, -20 C, in about 60 % of the time.
+* at the CI corners and at ss, 1.32 V, -20 C, in about half the time.
 .options trtol=7
 .include wake_sequence.inc
 .end
