@@ -7,8 +7,9 @@ Cref ibias 0 1p                 ; pad and wiring of the reference pin
 
 * PHASE CLOCKS THROUGH DRIVERS
 * The sources' edges are 100 ps, near the drivers' own, so each driver switches between the two
-* breakpoints of its source's edge. A 1 ns ramp let the solver grow its step across a driver's
-* whole switching, halfway up the ramp, and stop there ('timestep too small').
+* breakpoints of its source's edge. With 1 ns ramps the latch driver switched halfway up its
+* ramp, far from a breakpoint, and the solver stopped there ('timestep too small') at ss,
+* 1.32 V, -20 C.
 Vcal_src cal_src 0 PULSE({vdd} 0 {tcal} 0.1n 0.1n {tcyc-tcal-1.1n} {tper})
 Vamp_src amp_src 0 PULSE(0 {vdd} {tamp} 0.1n 0.1n {tlat-tamp-0.1n} {tper})
 Vlat_src lat_src 0 PULSE(0 {vdd} {tlat} 0.1n 0.1n {tend-tlat-0.1n} {tper})
