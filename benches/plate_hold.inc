@@ -44,13 +44,11 @@ let stop = phase[2] + phase[3] + phase[5] - 2n
 save xdut.xcore.x2p xdut.xcore.x2n xdut.xcore.x3p xdut.xcore.x3n xdut.xcore.x4p xdut.xcore.x4n
 + xdut.corep xdut.coren xdut.vcm xdut.vcmb
 option noinit
+set transient_case = "the plate transient"
+set transient_end = $&stop
 tran 0.1n $&stop
+.include transient_reached.inc
 let last = length(time) - 1
-let reached = time[last]
-if reached < stop - 1p
-  echo "error: the plate transient stopped at $&reached s before its stop time of $&stop s"
-  quit 1
-end
 foreach name x2p x2n x3p x3n x4p x4n corep coren vcm vcmb
   if index < 6
     set node = xdut.xcore.$name

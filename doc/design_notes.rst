@@ -586,5 +586,85 @@ f08e089), against 213.7 uV for the unchanged schematic:
 The extracted core reads about 9 % below the schematic at fast (194 against 214 uV), so the best
 attempt would give about 170 uV, where the model still fails the worst of 31 in 7.5 % of
 repeats. Reaching 140 uV would need A1's noise power roughly halved again, which the supply
-limit leaves no room for. None of the attempts was kept; the row stands in signoff/pending with
-its best figure.
+limit leaves no room for. None of the attempts was kept. The row was met instead by changing the
+search, which the next section describes.
+
+Start-up search rounded on pooled decisions
+-------------------------------------------
+
+The noise could not be cut far enough, so the search itself was changed. The old search took
+six steps from code 32 with cal high throughout, and its last step's single majority of 64 set
+the final LSB.
+
+- Five steps now cover codes 0 to 31, because offsets of +-1.5 mV need codes 4 to 28 and the
+  old first step at code 32 only confirmed that the offset lay below +2 mV.
+- The found code F was read by the last step that kept its bit and F+1 by the last step that
+  dropped it. A sixth step reads F+1 with cal high, half an LSB lower, and the logic rounds to
+  F+1 when the three reads hold 96 or more hits of 192, else to F.
+- A search that ends at 0 or 31 has read only one end of its bracket. It skips the rounding
+  step, sets cal_saturated with cal_done and ends at edge 336. Every other search ends at edge
+  400. The final code is at most 62, so the old overflow rule is gone.
+
+On the model with the parameters of the calibration bench's own block runs at commit 31646f5
+(``signoff sim`` of the calibration bench at tt, slow and fast), the bench read 0.60, 0.54 and
+0.53 LSB. ``make calibration-stats`` repeated its 31 offsets on 200 fresh seed sets a corner.
+No seed set passed 1 LSB at the corners' own noise (164, 151 and 194 uV), and at the 250 uV
+limit 1.5 % did at tt, 0.5 % at slow and 2.5 % at fast. Every miss read 1.007 to 1.057 LSB.
+
+One traced miss (fast, seed set 36, +1.4 mV) shows how the error can still pass 1 LSB. Its
+crossing lay 0.02 LSB below code 28, so code 28's step was a coin toss and kept its bit with 36
+hits. The bracket became 28 and 29, and the pooled count came out at 97 against an expected 77,
+so the search rounded to 29. A miss therefore needs only a coin-toss step near the crossing
+and one pooled count about three sigma off, not a majority that fails a whole LSB from its
+threshold.
+
+Three slips were met while building it:
+
+- cal_done rose three times in the Icarus reset test. An ``always_comb`` block first set
+  defaults and then overrode them, and Icarus turned that into zero-time pulses that a
+  ``@(posedge cal_done)`` counted. cal, cal_done and cal_saturated are now continuous
+  assignments and code is one if-chain.
+- The logic bench's own reference counted a saturated calibration at edge 336 and again at edge
+  400. It now counts exactly one end for each calibration.
+- The Verilator build with ``-Wall`` that compares the simulators stopped on a counter in an
+  ``always`` block of the calibration testbench. The count moved into the testbench's initial
+  loop.
+
+Noise bench operating point
+---------------------------
+
+The noise bench held its floating plates with 100 Mohm resistors to vcm and vcmb. Its
+operating point at fast converged only through ngspice's fallback to a transient operating
+point, and the plates then sat 57 to 137 mV above their amplify levels, with the gain-stage
+tails 47 to 113 mV high.
+
+- Cause: the fallback's ramp ends long before nodes with a time constant of 1 us or more
+  settle, so the plates stayed where the ramp left them. In a true DC solution the resistors
+  keep each plate within about 5 mV of its reset level. The old comment said that the
+  resistors keep the level of the last reset, which was wrong on both counts.
+- Fix: each plate is tied by a 1 MH inductor to a source that follows its reset level in
+  calibrate and sits at the plate's own amplify level, taken from a one-cycle transient, in
+  amplify. The inductor is noiseless and 6 Tohm at 1 MHz, so neither the noise nor the divider
+  from stage output to plate changes. Every operating point then converges by source stepping
+  with no transient fallback, the plates sit within 0.5 uV of their transient levels, and the
+  bench fails when any plate, vcm or vcmb lies more than 1 mV from it.
+- A first hold of vcm plus a shift gave a false operating point at fast with vcm at -0.74 V,
+  because the plate pulled vcm down through its own reset switch. The amplify hold is now the
+  plate's own level and does not depend on vcm, and the bench compares vcm and vcmb as well.
+- The noise at the latch did not change. Only the gain that refers it to the input did,
+  because that gain had come from the fallback's operating point. At fast the estimate moved
+  from 194.34 to 191.72 uV, at ff 1.08 V 85 C from 211.11 to 210.82 uV, and at tt and slow by
+  0.1 uV or less (``signoff sim`` of the noise bench at commits f7b0350 and e34c71c). The model
+  bench's noise run now uses the same hold.
+
+Results table rounded a failed figure onto its limit
+----------------------------------------------------
+
+The datasheet's results table printed calibration_error's 1.0006 LSB as "1" against "at most
+1", so a failed row read as met.
+
+- Cause: every figure was printed to three significant digits.
+- Fix: ``scripts/results.tcl`` adds digits until the rounding is under a tenth of the figure's
+  distance from each limit, and marks every figure that is not met. A test case covers
+  1.0006 and 0.99996 against 1, a range that crosses its limit, both orders of the values and a
+  garbled value.
