@@ -6,7 +6,7 @@ CORNER  ?= tt
 
 MAGICRC  = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: sim check-tools unit signoff test lock crossings clean layout layout-png calibration calibration-stats logic flow plots
+.PHONY: pending sim check-tools unit signoff test lock crossings clean layout layout-png calibration calibration-stats logic flow plots
 
 sim: check-tools
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
@@ -37,7 +37,12 @@ signoff: check-tools
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 
-test: unit layout signoff
+# What is not met or not built yet, printed with every test run
+pending:
+	@echo "== signoff/pending"
+	@grep -v '^\s*\(#\|$$\)' signoff/pending || echo "(no open item)"
+
+test: unit layout pending signoff
 
 # CORE LAYOUT
 # Magic runs in an empty folder, so it never picks up a stale generated cell.

@@ -238,3 +238,60 @@ Later runs of the drawn core found one more fault, P1. It is listed here with th
        on the old layout, which the row would have failed at all three), and at ff 1.32 V
        -20 C by ``make crossings``. ``core_gain``
        bench (row chain_gain in core.toml).
+
+The review of the drawn core, the model and the logic, and of the plan for sign-off and the
+column pitch, found E1 to E14. The rows below are the ones that are now mended. E2 to E5, E7,
+E9, E11, E12 and E14 are not built yet and stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - One majority of 64 decisions set the search's final LSB. The CI run of commit f08e089
+       read calibration_error 1.0006 LSB at tt, and the worst of 31 offsets passed 1 LSB in
+       5 % (tt) and 17.5 % (fast) of 200 fresh seed sets on the model.
+     - high
+     - Five steps over codes 0 to 31, the two bracket codes' hit counts kept, a sixth step at
+       the bracket's midpoint with cal high, and rounding on the pooled 192 decisions.
+     - ``calibration`` bench (rows calibration_error and calibration_cycles at every CI
+       corner), ``logic`` bench (row logic_bench, with rounding both ways, the tie of 96 and
+       both saturated ends), and ``make calibration-stats`` on 200 seed sets a corner, recorded
+       in the design notes and the datasheet.
+   * - E6
+     - The noise bench's operating point came from ngspice's transient fallback, with the
+       floating plates 57 to 137 mV above their amplify levels at fast.
+     - low
+     - Each plate is held at its amplify level from a transient by a 1 MH inductor, and the
+       bench fails when a plate, vcm or vcmb lies more than 1 mV from the transient's level.
+     - ``noise`` bench (rows input_noise and input_noise_low_supply), and test cases
+       noise_hold_known, noise_hold_kicked_vcm and noise_hold_short_transient.
+   * - E8
+     - The results table printed calibration_error's 1.0006 as "1" against "at most 1".
+     - low
+     - Digits are added until the rounding is under a tenth of the distance to each limit,
+       and every figure not met is marked.
+     - Test cases results_marks and results_garbled.
+   * - E10
+     - At ss, 1.32 V, -20 C the function, wake_pd and wake_range decks stopped with 'timestep
+       too small', and the function bench still printed 0 errors with five of its eight cases
+       never simulated.
+     - high
+     - Every bench checks after each transient that it reached its stop time and fails
+       otherwise. The stops came from the bench's 1 ns clock source ramps, across which the
+       solver stepped over the latch driver's switching; the sources now have 100 ps edges.
+     - Test cases function_solver_stop, function_solver_no_point, offset_solver_stop and
+       function_solver_late, and the three benches at the crossing ss_high_cold by ``make
+       crossings``.
+   * - E13
+     - With the search over codes 0 to 31 the rule "found code or sum outside 0 to 63" could
+       never raise cal_saturated.
+     - medium
+     - cal_saturated is set when every step kept its bit or every step dropped it, and such a
+       search skips the rounding step.
+     - ``logic`` bench (row logic_bench), whose runs end at both saturated ends.
