@@ -183,7 +183,7 @@ proc model_runs::block_runs {midcode} {
         benches/model_wake.inc]]
     lappend lines {*}[params $text]
     set text [ngspice [deck noise "Sinzero noise estimate for the model" \
-        {spice/sinzero.spice benches/fixture.inc benches/drive.inc benches/plate_hold.inc benches/noise_sum.inc}]]
+        [concat $fixture benches/noise_sum.inc]]]
     lappend lines [list noise_uv [figure $text input_uvrms]]
     set names {}
     set kept {}
