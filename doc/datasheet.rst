@@ -41,7 +41,7 @@ both phases, split equally during calibrate, and at phi_amp only the split chang
 minus 16 LSB. The latch decides at the strobe, and the flip-flop stores q AND NOT qb, so an
 undecided latch reads as no hit. With range high the DAC current is four times larger (coarse).
 While cal is high a quarter-LSB cell lowers the threshold by half an LSB, so that the start-up
-search lands on the nearest code.
+search can read the midpoint between two codes in its rounding step.
 
 Ports
 -----
@@ -81,7 +81,7 @@ Ports
    * - cal
      - input
      - CMOS
-     - 1 lowers the threshold by half an LSB during the start-up search
+     - 1 lowers the threshold by half an LSB, in the start-up search's rounding step
    * - pd
      - input
      - CMOS
@@ -129,7 +129,7 @@ The calibration logic, ``rtl/sinzero_cal.sv``, sits in the column's digital bloc
    * - cal
      - output
      - 1
-     - high during the wake-up wait and the search
+     - high during the rounding step
    * - cal_done
      - output
      - 1
@@ -137,8 +137,8 @@ The calibration logic, ``rtl/sinzero_cal.sv``, sits in the column's digital bloc
    * - cal_saturated
      - output
      - 1
-     - set with cal_done when the found code is 0 or 63, or found plus thr exceeds 63 (code
-       then stays at 63)
+     - set with cal_done when every search step kept its bit (found code 31) or every step
+       dropped it (found code 0); such a search skips the rounding step
 
 Timing
 ------

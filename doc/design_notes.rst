@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Failures met while building the first cut, each with its cause and fix. Figures name the run
-that made them. Every figure here is from the schematic (no layout exists yet).
+Failures met while building the design, each with its cause and fix, in the order they were
+met. Figures name the run that made them. Up to "Drawn core" they come from the schematic, and
+from there on the core is simulated from its extracted layout unless a note says otherwise.
 
 Equalizer dummies added offset
 ------------------------------
@@ -537,7 +538,8 @@ benches keep trtol=1. The default is not safe everywhere either: in the crossing
 with 'timestep too small'. In the crossing run of commit a02f4ea, after the core lost its vbp
 track, both ran to the end with the same trtol and met their rows. The cause of the earlier
 stops was not looked into, so a stop at some other corner remains possible; signoff fails a
-run that stops, so it cannot pass unseen.
+run that stops, so it cannot pass unseen. That was wrong, as the next section shows: a bench
+could print figures for cases that it never simulated.
 
 The offset bench's search was also changed. Its interpolated estimate misses the trip point by
 the latch's own offset and kickback, 20 to 400 uV (about 150 uV at fast), so the checks 10 uV
@@ -588,6 +590,47 @@ attempt would give about 170 uV, where the model still fails the worst of 31 in 
 repeats. Reaching 140 uV would need A1's noise power roughly halved again, which the supply
 limit leaves no room for. None of the attempts was kept. The row was met instead by changing the
 search, which the next section describes.
+
+Transients that stopped early, and the bench clock ramps
+--------------------------------------------------------
+
+At ss, 1.32 V, -20 C with wcs passives, a corner inside the specification's ranges, the
+function, wake_pd and wake_range benches stopped with 'timestep too small' (function at
+98.3 ns in five of its eight cases, wake_pd at 99.3 ns and wake_range at 99.45 ns, with the
+failing nodes reported on phi_amp, phi_cal and the calibrate driver's internal node). The
+function bench still printed 8 decisions and 0 errors, because its control code ran on what
+each stopped transient had left and a failed measure keeps its old value.
+
+- Check: ``benches/transient_reached.inc`` is included after every ``tran`` and ``resume`` of
+  every bench, the model's block runs and the noise bench's plate transient included. It
+  fails the run with the case's name and the time reached when the last time point lies before
+  the transient's end. A run that fails at its operating point leaves an empty plot, and a plot
+  that did not grow since the last check is the previous iteration's, so neither passes as a
+  finished one. Stand-in cases stop a run mid-cycle, at its operating point and in a resumed
+  cycle on a behavioural element with no solution, and one case where that element is armed
+  after the run's end must pass.
+- Cause of the stops: every stop fell 0.3 ns into a 1 ns ramp of a bench clock source,
+  mostly the latch source's fall (at 20 MS/s the latch source falls as the calibrate source
+  rises). Moving the latch fall by 0.5 ns moved the stop by 0.5 ns, and a latch driver
+  replaced by a direct connection removed it. In a run that passed, the latch driver's internal
+  node switched halfway up the source ramp, far from either breakpoint, so the solver could
+  grow its step across the driver's whole switching. With 12 slightly changed input levels at
+  that corner, 4 stopped with 1 ns ramps and none with 100 ps edges. trtol 1, reltol 1e-4,
+  trapezoidal integration and a 0.2 ns maximum step each passed too, but they only change the
+  step history.
+- Fix: the fixture's clock sources have 100 ps edges, near the drivers' own, so each sg13g2_buf_4
+  switches between its source's two breakpoints. The discriminator still sees the drivers' own
+  edges. Each edge starts at the same time as before, so the 50 % points come 0.45 ns earlier,
+  and the function bench now reads hit 4.9 ns after the strobe and 1.4 ns after the next one.
+- The function and wake decks keep trtol 7. At slow with the new edges trtol 1 took 89 s for
+  function, 261 s for wake_pd and 431 s for wake_range (fast), and trtol 7 about half of that
+  with the same decisions and cycle counts.
+
+With the new fixture (commit 06e5573, ``signoff sim`` with no mismatch samples) the three
+benches ran to the end at every CI corner and at ss, 1.32 V, -20 C, where function read 0
+errors, wake_pd 8 cycles and wake_range 6 and 2 cycles, the same as the review's trtol 1 runs.
+They also met every row at the six other crossing corners (wake 5 to 9 cycles, range 6 to 8 and
+2 to 3 cycles, no wrong decision).
 
 Start-up search rounded on pooled decisions
 -------------------------------------------
@@ -654,8 +697,14 @@ tails 47 to 113 mV high.
 - The noise at the latch did not change. Only the gain that refers it to the input did,
   because that gain had come from the fallback's operating point. At fast the estimate moved
   from 194.34 to 191.72 uV, at ff 1.08 V 85 C from 211.11 to 210.82 uV, and at tt and slow by
-  0.1 uV or less (``signoff sim`` of the noise bench at commits f7b0350 and e34c71c). The model
-  bench's noise run now uses the same hold.
+  0.1 uV or less (``signoff sim`` of the noise bench at commits f7b0350 and e34c71c).
+- The model's own noise run was moved to the same hold (commit a50cfa5) and read 191.7 uV at
+  fast, as the bench does. In the clean-clone CI run of commit 1f65a1c the planted DAC fault
+  fine_diode_units then went uncaught: at slow the held operating point failed source stepping
+  and the transient fallback, the AC analysis after it failed, and the model bench stopped
+  instead of printing a fine LSB out of its range. The model's noise run went back to the
+  resistor hold, which reads 194.3 uV at fast, and the held operating point's convergence is
+  not yet robust to a changed circuit. The noise bench itself converged at every corner run.
 
 Results table rounded a failed figure onto its limit
 ----------------------------------------------------
