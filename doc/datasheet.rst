@@ -197,10 +197,10 @@ Operating conditions
 Results
 -------
 
-The table below comes from the clean-clone CI run of commit f08e089 (``.ci/run``, which runs
-``signoff run`` on both configurations). core.toml ended ``SIGNOFF PASS`` and sinzero.toml
-``SIGNOFF FAIL`` on calibration_error alone (1.0006 LSB at tt, shown rounded below), which
-now stands in signoff/pending, so the product is not signed off. Transistor rows run the
+The table below comes from the clean-clone CI run of commit 0e201e3 (``.ci/run``, which runs
+``signoff run`` on both configurations). Both configurations ended ``SIGNOFF PASS``. Parts of
+the plan that are not built yet, such as the core at a 28 um column pitch, are listed in
+signoff/pending and in the README. Transistor rows run the
 core from its extracted layout (Magic, capacitance only) and every other block from its
 schematic. signoff labels them "on the schematic" because the configuration is of kind models.
 The calibration rows come from the real-number model with parameters from block runs at the
@@ -232,16 +232,17 @@ Offset and noise
 ----------------
 
 The residual input offset after autozero, before the start-up calibration, has a sigma of 0.069,
-0.040 and 0.113 mV at tt, slow and fast over 30 fixed-seed mismatch samples (``offset`` bench,
+0.040 and 0.114 mV at tt, slow and fast over 30 fixed-seed mismatch samples (``offset`` bench,
 +15 mV pixel offset at reset, 20 uV resolution), so the stretch row of 0.2 mV is met too.
 
 .. image:: offset_histogram.png
    :alt: Residual offset of the 30 samples at fast
 
 The input noise estimate adds the amplify-phase noise from .noise to the noise that each
-coupling pair holds from calibrate, referred through the floating plate's divider. It is 164,
-151 and 194 uV at tt, slow and fast, and 211 uV at ff, 1.08 V, 85 C, against 250 uV. The noise
-held on C1 is the largest term.
+coupling pair holds from calibrate, referred through the floating plate's divider. The .noise
+analysis runs at the amplify operating point, with each floating plate held at its level from
+a transient by a noiseless inductor. It is 163.5, 150.8 and 191.7 uV at tt, slow and fast, and
+210.8 uV at ff, 1.08 V, 85 C, against 250 uV. The noise held on C1 is the largest term.
 
 .. image:: noise_terms.png
    :alt: Noise terms at each corner
@@ -259,36 +260,67 @@ Start-up calibration
 --------------------
 
 After reset release, after pd falls and after every range change the logic waits 15 cycles with
-cal high and code 32, then searches six bits from bit 5 down. Each step holds code = found | bit
-for 64 cycles and keeps the bit if at least 32 of its 64 decisions were hits. The last edge sets
-code to found + thr, takes cal low and raises cal_done, 400 edges after reset release.
-cal_saturated is set when the found code is 0 or 63 or the sum leaves 0 to 63.
+code 16 and cal low. It then searches five bits from bit 4 down over codes 0 to 31, a window of
+-2 to +1.875 mV that covers offsets of +-1.5 mV. Each step holds code = found | bit for 64
+cycles and keeps the bit if at least 32 of its 64 decisions were hits. The found code F was read
+by the last step that kept its bit and F+1 by the last step that dropped it, and the logic keeps
+both hit counts. A rounding step then holds code F+1 with cal high, half an LSB lower, for 64
+cycles, and the result is F+1 when the three reads hold 96 or more hits of 192, else F. The last
+edge sets code to the result plus thr, takes cal low and raises cal_done, 400 edges after reset
+release. When every step kept its bit (31) or every step dropped it (0), one end of the bracket
+was never read, so the logic skips the rounding step, raises cal_done with cal_saturated at edge
+336, and sets code to F plus thr. The final code is at most 62.
 
-With the pixel at its reset level and the model's noise at each corner, the found code's
-threshold lies within 1.0006, 0.50 and 0.98 fine LSB of the true residual offset at tt, slow and
-fast for offsets from -1.5 to +1.5 mV (``calibration`` bench, 31 offsets, seeds 1000 to 1030).
-The tt figure misses the one LSB row: one majority of 64 decisions went the wrong way at
-0.5 LSB from its threshold. Over 200 fresh-seed repeats of the bench on the model the worst of
-31 exceeds one LSB in 5 % of them at tt, none at slow and 17.5 % at fast; about 140 uV of noise
-at fast would be needed for 0.5 % (design notes, "Calibration error and noise"). At the noise
-limit of 250 uV the worst errors in the run of commit 2229a81 were 1.04, 1.19 and 1.26 LSB.
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Calibration on the model
+     - tt
+     - slow
+     - fast
+   * - Worst error over 31 offsets from -1.5 to +1.5 mV, bench seeds (LSB)
+     - 0.60
+     - 0.54
+     - 0.53
+   * - Noise per decision from .noise (uV)
+     - 163.7
+     - 150.8
+     - 194.3
+   * - Seed sets of 200 whose worst of 31 exceeds 1 LSB, own noise
+     - 0 %
+     - 0 %
+     - 0 %
+   * - The same at the 250 uV noise limit
+     - 1.5 %
+     - 0.5 %
+     - 2.5 %
+
+The first row is the ``calibration`` bench of the CI run of commit 0e201e3 (seeds 1000 to 1030).
+The other rows are ``make calibration-stats`` on that run's parameter files, with seed sets
+apart from the bench's. The calibration is recorded on the model only. The model's noise run
+still holds the floating plates with bench resistors, so it reads 194.3 uV at fast against the
+noise bench's 191.7 uV (design notes, "Noise bench operating point").
 
 .. image:: calibration_error.png
    :alt: Calibration error against offset
 
 The model and the extracted transistors agree on the trip point at mid code within 0.002 to
-0.058 mV (``model`` bench). The logic passes its self-checking bench in Icarus and Verilator, the
+0.059 mV (``model`` bench). The logic passes its self-checking bench in Icarus and Verilator, the
 reset test and Verilator's lint, and through the stock OpenROAD flow at the slow and fast
-Liberty corners with a 5 % derate it has 0.47 ns of setup and 0.14 ns of hold slack at a 50 ns
+Liberty corners with a 5 % derate it has 0.45 ns of setup and 0.13 ns of hold slack at a 50 ns
 clock, with no routing or antenna violation.
 
 Crossings
 ---------
 
 ``make crossings`` runs each block's shortest bench at ss 1.08 V 85 C, ff 1.08 V 85 C,
-ff 1.08 V -20 C and tt with wcs and bcs passives, and the threshold and clock benches at the
-cold fast corners. Its tables are in ``crossings.md`` (run of commit a02f4ea), and every row
-that it ran holds there. The fine threshold at mid code reads 1.70 to 1.77 mV at ff 1.32 V
+ff 1.08 V -20 C and tt with wcs and bcs passives, the threshold and clock benches at the
+cold fast corners, and the function and wake benches at ss 1.32 V -20 C. Its tables are in
+``crossings.md`` (run of commit a02f4ea, before the last corner was added), and every row
+that it ran holds there. At ss 1.32 V -20 C the function, wake_pd and wake_range benches
+met their rows (``signoff sim`` at commit 06e5573: no wrong decision, wake-up in 8 cycles,
+range changes in 6 and 2 cycles). The fine threshold at mid code reads 1.70 to 1.77 mV at ff 1.32 V
 -20 C, 1.73 to 1.80 mV at ff 1.08 V -20 C and 2.27 to 2.42 mV at ss 1.08 V 85 C over pixel reset
 levels of -20, 0 and +20 mV. The noise estimate reaches 211 uV at ff 1.08 V 85 C. The wake-up
 stays within 9 cycles at 20 MS/s after pd and 8 after a range change at every crossing.

@@ -150,8 +150,9 @@ Departures from the plan
   from the reset switches otherwise lasted several cycles.
 - The chain gain at fast is about 60 to 70 (offset bench, fast corner), under the plan's
   "about 100". The residual offset still has room at fast.
-- The clocks block with the flip-flop draws about 10 uA at tt against its 8 uA line. The
-  delay chains for the equalizer and the flip-flop clock take half of it.
+- The clocks block with the flip-flop and the decision gate draws 18.4 uA from vddd at tt
+  (supply bench, digital_ua, in the clean-clone CI run of commit 0e201e3) against its 8 uA
+  line. The share of the delay chains was not measured on this circuit.
 
 Noise estimate referred the held charge wrongly
 -----------------------------------------------
@@ -648,11 +649,12 @@ the final LSB.
   step, sets cal_saturated with cal_done and ends at edge 336. Every other search ends at edge
   400. The final code is at most 62, so the old overflow rule is gone.
 
-On the model with the parameters of the calibration bench's own block runs at commit 31646f5
-(``signoff sim`` of the calibration bench at tt, slow and fast), the bench read 0.60, 0.54 and
-0.53 LSB. ``make calibration-stats`` repeated its 31 offsets on 200 fresh seed sets a corner.
-No seed set passed 1 LSB at the corners' own noise (164, 151 and 194 uV), and at the 250 uV
-limit 1.5 % did at tt, 0.5 % at slow and 2.5 % at fast. Every miss read 1.007 to 1.057 LSB.
+In the clean-clone CI run of commit 0e201e3 the calibration bench read 0.60, 0.54 and 0.53 LSB
+at tt, slow and fast (model, parameters from the bench's own block runs). ``make
+calibration-stats`` on that run's parameter files repeated its 31 offsets on 200 fresh seed
+sets a corner. No seed set passed 1 LSB at the corners' own noise (163.7, 150.8 and 194.3 uV),
+and at the 250 uV limit 1.5 % did at tt, 0.5 % at slow and 2.5 % at fast. An earlier run of the same statistics on the parameters of commit 31646f5 gave the same shares,
+with every miss between 1.007 and 1.057 LSB.
 
 One traced miss (fast, seed set 36, +1.4 mV) shows how the error can still pass 1 LSB. Its
 crossing lay 0.02 LSB below code 28, so code 28's step was a coin toss and kept its bit with 36

@@ -37,45 +37,45 @@ simulated from their schematics.
 ## Results
 
 The datasheet, `doc/datasheet.rst`, holds every row with its limit and its figure at tt, slow
-and fast. The figures below come from the clean-clone run of `.ci/run` of commit f08e089. There
-`signoff run` ended `SIGNOFF PASS` on core.toml and `SIGNOFF FAIL` on sinzero.toml, whose only
-failed row was calibration_error (1.0006 LSB at tt); that row now stands in `signoff/pending`
-(see Status). The core is simulated from its extracted layout (Magic, capacitance only) and
-every other block from its schematic; signoff's tables label these rows "on the schematic"
-because the configuration is of kind models. The calibration rows come from the real-number
-model with parameters from block runs at the same corner.
+and fast. The figures below come from the clean-clone run of `.ci/run` of commit 0e201e3, which
+exited 0 in 28.2 minutes (1691 s) on 8 cores. There `signoff run` ended `SIGNOFF PASS` on
+core.toml and on sinzero.toml. The core is simulated from its extracted layout (Magic,
+capacitance only) and every other block from its schematic; signoff's tables label these rows
+"on the schematic" because the configuration is of kind models. The calibration rows come from
+the real-number model with parameters from block runs at the same corner.
 
 | Figure (bench) | Limit | tt | slow | fast |
 |---|---|---|---|---|
 | Wrong decisions at 10 MS/s (function) | 0 | 0 | 0 | 0 |
 | Wrong decisions after 20 mV overloads (overload) | 0 | 0 | 0 | 0 |
-| Residual input offset sigma, 30 samples (offset) | 0.4 mV | 0.069 mV | 0.040 mV | 0.113 mV |
-| Worst stored pair error 40 ns into calibrate (settling) | 2 % | 0.29 % | 0.77 % | 0.27 % |
-| Fine threshold at mid code, pixel reset -20, 0, +20 mV (threshold) | 1.5 to 2.5 mV | 1.95 to 2.08 | 2.05 to 2.17 | 1.92 to 2.05 |
-| Input noise, estimate from .noise (noise) | 250 uV | 164 uV | 151 uV | 194 uV |
-| Supply current at 10 MS/s (supply) | 170 uA | 135 uA | | |
-| Calibration error, offsets -1.5 to +1.5 mV (calibration, model) | 1 LSB | 1.0006 (not met) | 0.50 | 0.98 |
+| Residual input offset sigma, 30 samples (offset) | 0.4 mV | 0.069 mV | 0.040 mV | 0.114 mV |
+| Worst stored pair error 40 ns into calibrate (settling) | 2 % | 0.37 % | 0.69 % | 0.32 % |
+| Fine threshold at mid code, pixel reset -20, 0, +20 mV (threshold) | 1.5 to 2.5 mV | 1.95 to 2.11 | 2.05 to 2.17 | 1.92 to 2.05 |
+| Input noise, estimate from .noise (noise) | 250 uV | 163.5 uV | 150.8 uV | 191.7 uV |
+| Supply current at 10 MS/s (supply) | 170 uA | 135.3 uA | | |
+| Calibration error, offsets -1.5 to +1.5 mV (calibration, model) | 1 LSB | 0.60 | 0.54 | 0.53 |
 | Calibration length from reset (calibration, model) | 400 | 400 | 400 | 400 |
-| Model against extracted transistors at mid code (model) | 0.15 mV | 0.002 mV | 0.007 mV | 0.058 mV |
+| Model against extracted transistors at mid code (model) | 0.15 mV | 0.002 mV | 0.009 mV | 0.059 mV |
 | Logic bench failures, unknown outputs after reset (logic) | 0 | 0, 0 | | |
-| Setup and hold slack, slow and fast Liberty with 5 % derate, violations (flow) | 0 ns | 0.47, 0.14 ns, 0 | | |
+| Setup and hold slack, slow and fast Liberty with 5 % derate, violations (flow) | 0 ns | 0.45, 0.13 ns, 0 | | |
 | Wrong decisions at 20 MS/s, stretch (overload20) | 0 | 0 | 0 | 0 |
 
-The noise at ff, 1.08 V, 85 C is 211 uV. The same run caught all four planted faults: DAC bits 0
-and 3 swapped (dac_linearity), the DAC's fine-range diode with 210 units instead of 318
+The noise at ff, 1.08 V, 85 C is 210.8 uV. The same run caught all four planted faults: DAC bits
+0 and 3 swapped (dac_linearity), the DAC's fine-range diode with 210 units instead of 318
 (model_fine_lsb, while model_agreement still holds), a calibration step that leaves out its
 64th read (logic_bench), and one finger of A1's quad on the wrong gate in the layout script
-(LVS). The core is 49,769 um2 (504 by 99 um). The run took 25.5 minutes on 8 cores (1530 s),
-411 s of it in the planted faults.
-A second clean-clone run, of commit cc17e04 (the same circuit with calibration_error in
-`signoff/pending`), gave the same figures in the generated results table, ended `SIGNOFF OPEN` on sinzero.toml and `SIGNOFF
-PASS` on core.toml, exited 0, and took 29.6 minutes (1773 s).
+(LVS). The core is 49,769 um2 (504 by 99 um). Of the 28.2 minutes, sinzero.toml's rows took
+1179 s and its three faults 438 s.
+
+`make calibration-stats` on that run's parameter files repeated the calibration bench's 31
+offsets on 200 fresh seed sets a corner. No seed set passed 1 LSB at the corners' own noise,
+and at the 250 uV noise limit 1.5 % did at tt, 0.5 % at slow and 2.5 % at fast (model).
 
 ## Wake-up
 
 The calibration logic waits 15 cycles after reset, after pd falls and after every range change
-before it starts its search, so that the search of 6 steps of 64 decisions ends on the 400th
-clock edge after reset. The wake rows hold the settling to those 15 cycles counted at 20 MS/s
+before it starts its search, so that five search steps and one rounding step of 64 decisions
+each end on the 400th clock edge after reset. The wake rows hold the settling to those 15 cycles counted at 20 MS/s
 (750 ns). The measure is the DAC's differential current at code 32 within 1 % of final and vbn,
 vbp, vcm, vcmb and idac within 1 mV. The bias block keeps its reference diode on in power-down
 and cuts each branch with a switch in its drain, and the DAC's gate line has smaller units and
@@ -85,12 +85,19 @@ six times the replica current, so nothing waits for a slow node at wake-up.
 
 `make crossings` runs each block's shortest bench once at ss 1.08 V 85 C, ff 1.08 V 85 C,
 ff 1.08 V -20 C and tt with wcs and with bcs passives, the threshold bench at ss 85 C and at
-ff -20 C (both supplies), and the function and hit timing benches at ff 1.32 V -20 C, on the
-extracted core. Its tables are in `doc/crossings.md` (run of commit a02f4ea), and every row
-that it ran is met there. The fine threshold at mid code reads 1.70 to 1.77 mV at ff 1.32 V
--20 C and 2.27 to 2.42 mV at ss 1.08 V 85 C over pixel reset levels of -20, 0 and +20 mV, and
-the noise estimate 211 uV at ff 1.08 V 85 C, over the plan's aim of 200 uV and under the
-limit of 250 uV.
+ff -20 C (both supplies), the function and hit timing benches at ff 1.32 V -20 C, and the
+function and wake benches at ss 1.32 V -20 C, on the extracted core. Its tables in
+`doc/crossings.md` are from the run of commit a02f4ea, before the ss 1.32 V -20 C corner was
+added, and every row that it ran is met there. The fine threshold at mid code reads 1.70 to
+1.77 mV at ff 1.32 V -20 C and 2.27 to 2.42 mV at ss 1.08 V 85 C over pixel reset levels of
+-20, 0 and +20 mV, and the noise estimate 211 uV at ff 1.08 V 85 C, over the plan's aim of
+200 uV and under the limit of 250 uV.
+
+At ss 1.32 V -20 C the function, wake_pd and wake_range benches ran to the end with their rows
+met (`signoff sim` of signoff/crossings/crossings.toml at commit 06e5573: 0 wrong decisions,
+wake-up in 8 cycles, range changes in 6 and 2 cycles), and so did they at the six other
+crossing corners. Before the bench clock sources got 100 ps edges, all three stopped there on
+the solver (`doc/design_notes.rst`, "Transients that stopped early").
 
 ## Tools
 
@@ -122,8 +129,10 @@ The project needs:
 | `make logic` | the calibration logic's self-checking bench, reset test and lint, outside signoff |
 | `make flow` | the calibration logic through the stock OpenROAD flow, outside signoff |
 | `make calibration PARAMS=FILE [NOISE_UV=X]` | the start-up calibration on the model for one parameter file |
+| `make calibration-stats RUN=DIR [JOBS=4] [SETS=200]` | the calibration bench's 31 offsets on fresh seed sets with the parameter files of a signoff run folder, at each corner's noise and at 250 uV, outside CI |
 | `make plots` | the datasheet's plots and results table from the last `make signoff` run |
-| `make test` | the measurement-code tests, the layout, then `signoff run` on every configuration in `signoff/` |
+| `make pending` | prints what `signoff/pending` lists as not met or not built |
+| `make test` | the measurement-code tests, the layout, `signoff/pending`, then `signoff run` on every configuration in `signoff/` |
 
 `make test` is the test command, and `.ci/run` calls it.
 
@@ -144,16 +153,17 @@ The project needs:
 
 ## Status
 
-Every row of the specification but one is met at the three CI corners: the transistor rows on
-the extracted core, the calibration rows on the model, and the logic and flow rows on the
-calibration logic. The crossing run of commit a02f4ea met every row it ran. `signoff/pending`
-lists the one row not met:
+Every row of the specification is met at the three CI corners, the transistor rows on the
+extracted core, the calibration rows on the model, and the logic and flow rows on the
+calibration logic, and `signoff run` ends `SIGNOFF PASS` on both configurations. The design is
+not finished. `signoff/pending` lists the parts that are not built yet, each from the review in
+`doc/design_review.rst`:
 
-- calibration_error: 1.0006 LSB at tt against 1 LSB. The noise of 150 to 195 uV is 1.2 to 1.6
-  fine LSB, so one majority of 64 decisions can go the wrong way; the model misses 1 LSB in
-  5 % (tt) to 17.5 % (fast) of fresh-seed repeats of the bench, and would need about 140 uV at
-  fast. Three recorded attempts on the noise reached 187 uV at fast on the schematic
-  (`doc/design_notes.rst`, "Calibration error and noise").
+- the core at a 28 um column pitch with interleaved common-centroid capacitor pairs, ABBA loads
+  and mirrored reset switches (E2, E3, E11);
+- the equalizer's release before amplify with a margin row, the same-sign overload pairs, the
+  power-down current of the clocks block, A1's gain and time constant over the supply at ss
+  cold with crossings at every extreme, and 20 MS/s decisions with a changing reset level
+  (E4, E5, E7, E9, E12, E14).
 
-`signoff run signoff/sinzero.toml` therefore ends `SIGNOFF OPEN`, which is not a sign-off. The
-noise aim of 200 uV is not met at ff, 1.08 V, 85 C (211 uV).
+The noise aim of 200 uV is not met at ff, 1.08 V, 85 C (210.8 uV against the limit of 250 uV).
