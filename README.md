@@ -65,7 +65,9 @@ The noise at ff, 1.08 V, 85 C is 210.8 uV. The same run caught all four planted 
 (model_fine_lsb, while model_agreement still holds), a calibration step that leaves out its
 64th read (logic_bench), and one finger of A1's quad on the wrong gate in the layout script
 (LVS). The core is 49,769 um2 (504 by 99 um). Of the 28.2 minutes, sinzero.toml's rows took
-1179 s and its three faults 438 s.
+1179 s and its three faults 438 s. A second clean-clone run, of commit ecf08a7 (the same design with
+these documents and plots), also ended `SIGNOFF PASS` on both configurations, exited 0 and took
+28.4 minutes (1706 s).
 
 `make calibration-stats` on that run's parameter files repeated the calibration bench's 31
 offsets on 200 fresh seed sets a corner. No seed set passed 1 LSB at the corners' own noise,
