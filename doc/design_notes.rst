@@ -696,6 +696,10 @@ tails 47 to 113 mV high.
 - A first hold of vcm plus a shift gave a false operating point at fast with vcm at -0.74 V,
   because the plate pulled vcm down through its own reset switch. The amplify hold is now the
   plate's own level and does not depend on vcm, and the bench compares vcm and vcmb as well.
+- The noise summary's vectors were lost once the hold's transient and operating point had run,
+  because ``noise_sum.inc`` expects to start on the constants plot, so the bench stopped on a
+  missing vector. The hold's control code now returns to that plot (``setplot const``) before
+  the summary runs.
 - The noise at the latch did not change. Only the gain that refers it to the input did,
   because that gain had come from the fallback's operating point. At fast the estimate moved
   from 194.34 to 191.72 uV, at ff 1.08 V 85 C from 211.11 to 210.82 uV, and at tt and slow by
