@@ -58,17 +58,20 @@ build/layout/core.gds: layout/core.tcl layout/extblock.py
 layout-png: build/layout/core.gds
 	klayout -zz -r layout/plot.py -rd gds=build/layout/core.gds -rd png=doc/core_layout.png
 
-# Outside CI: each block's shortest bench at the corners that the specification's ranges allow
-CROSSINGS := signoff/crossings/crossings.toml
-crossings: check-tools
+# Outside CI: every bench with a row at the extremes of process, supply and temperature that CI
+# does not run, with the offset's mismatch samples, and the blocks' shortest benches at tt with
+# each passive corner
+CROSSINGS   := signoff/crossings/crossings.toml
+EXTREMES    := ss_hot,ss_high_cold,ss_high_hot,ff_low_hot,ff_low_cold,ff_cold
+ROW_BENCHES := wake_pd wake_range dac_codes threshold offset function overload overload20 settling \
+               noise hit_timing supply model calibration
+crossings: check-tools layout
 	mkdir -p build/crossings
 	git rev-parse --short HEAD > build/crossings/commit
 	git status --porcelain --untracked-files=no | grep -q . && echo dirty >> build/crossings/commit || true
+	-$(SIGNOFF) sim $(CROSSINGS) $(ROW_BENCHES) --corner $(EXTREMES) --out build/crossings/extremes
 	-$(SIGNOFF) sim $(CROSSINGS) function overload settling noise hit_timing wake_pd wake_range --samples 0 \
-	  --corner ss_hot,ff_low_hot,ff_low_cold,tt_wcs,tt_bcs --out build/crossings/blocks
-	-$(SIGNOFF) sim $(CROSSINGS) threshold --corner ss_hot,ff_cold,ff_low_cold --out build/crossings/threshold
-	-$(SIGNOFF) sim $(CROSSINGS) function hit_timing --corner ff_cold --out build/crossings/clocks
-	-$(SIGNOFF) sim $(CROSSINGS) function wake_pd wake_range --samples 0 --corner ss_high_cold --out build/crossings/high_supply
+	  --corner tt_wcs,tt_bcs --out build/crossings/passives
 	tclsh scripts/crossings.tcl > build/crossings/crossings.md
 	cp build/crossings/crossings.md doc/crossings.md
 
