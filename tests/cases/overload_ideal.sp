@@ -1,5 +1,7 @@
 Overload pairs on an ideal stand-in
 * expect errors 0 0
+* expect same_sign_errors 0 0
+* expect memory_adverse_mv 0 0.001
 .include standin.spice
 .include ../../benches/fixture.inc
 .include ../../benches/drive.inc

@@ -1,5 +1,6 @@
 Overload pairs on a stand-in whose decision is inverted
 * expect errors 4 0
+* expect same_sign_errors 4 0
 .include standin.spice
 .include ../../benches/fixture.inc
 .include ../../benches/drive.inc

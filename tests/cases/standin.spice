@@ -10,6 +10,18 @@ Rleak held vss 1e12
 .model hold_switch sw vt=0.5 vh=0.05 ron=10 roff=1e18
 Bsignal signal vss V = v(diff) - v(held)
 
+* MEMORY
+* The last cycle's signal is sampled while phi_amp is high and passed on during calibrate.
+* A share of it, and of the stored reset level, shifts the next decision and the core output.
+Slast signal last phi_amp vss hold_switch
+Clast last vss 1p
+Rlast last vss 1e12
+Blast_copy last_copy vss V = v(last)
+Sprevious last_copy previous phi_cal vss hold_switch
+Cprevious previous vss 1p
+Rprevious previous vss 1e12
+Bmemory memory vss V = memory_share*v(previous) + memory_even*abs(v(previous)) + memory_reset*v(held)
+
 * THRESHOLD
 Bcode code vss V = w0*(v(code0) > 0.5*v(vddd) ? 1 : 0) + w1*(v(code1) > 0.5*v(vddd) ? 1 : 0)
 + + w2*(v(code2) > 0.5*v(vddd) ? 1 : 0) + w3*(v(code3) > 0.5*v(vddd) ? 1 : 0)
@@ -21,7 +33,7 @@ Bthreshold threshold vss V = (v(code) - 16 - cal_step*(v(cal) > 0.5*v(vddd) ? 1 
 * The latch takes the decision while phi_latch is high and the flip-flop clock is still
 * low, and hit copies it while the clock is high. The winning latch output falls, and the
 * strobe ends, one decision delay after each edge of phi_latch.
-Bdecision decision vss V = v(vddd) * (polarity*(v(signal) - v(threshold)) > 0 ? 1 : 0)
+Bdecision decision vss V = v(vddd) * (polarity*(v(signal) + v(memory) - v(threshold)) > 0 ? 1 : 0)
 Tclock phi_latch vss ffclk vss z0=1meg td={clock_delay}
 Rclock ffclk vss 1meg
 Tone phi_latch vss late_one vss z0=1meg td={decision_delay_one}
@@ -59,7 +71,7 @@ Bd1 d1 vss V = 10m*(time < 100n ? 1 : exp(-(time - 100n)/tau1))
 Bd2 d2 vss V = 10m*(time < 100n ? 1 : exp(-(time - 100n)/tau2))
 Bd3 d3 vss V = 10m*(time < 100n ? 1 : exp(-(time - 100n)/tau3))
 Bd4 d4 vss V = 10m*(time < 100n ? 1 : exp(-(time - 100n)/tau4))
-Bamplified amplified vss V = v(signal)*(v(phi_amp) > 0.5*v(vddd) ? 1 : 0)
+Bamplified amplified vss V = (v(signal) + v(memory))*(v(phi_amp) > 0.5*v(vddd) ? 1 : 0)
 Xcore vss amplified d1 d2 d3 d4 corep coren standin_core
 
 Xlatch vss standin_latch_pair
@@ -150,5 +162,6 @@ Xinn vss vss vss vss sg13_lv_pmos w=1u l=1u
 .param w0=1 w1=2 w2=4 w3=8 w4=16 w5=32
 .param lsb=0.125m range_ratio=4 cal_step=0.5 residual=0 pixel_leak=0
 .param polarity=1 chain_gain=120 analog_shift=0
+.param memory_share=0 memory_even=0 memory_reset=0
 .param clock_delay=2.5n decision_delay_one=1n decision_delay_zero=1n
 .param tau_wake=315n tau_coarse=450n tau_fine=215n pd_clears=1
