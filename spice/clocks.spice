@@ -1,26 +1,29 @@
 .subckt clocks vddd vss phi_cal phi_amp phi_latch pd cal range code0 code1 code2 code3 code4 code5 s sb e eb sel0 sel0b sel1 sel1b sel2 sel2b sel3 sel3b sel4 sel4b sel5 sel5b selcal selcalb rng rngb strobe strobeb ffclk ffrstb
 
 * RESET SWITCH DRIVES
-* Each complement is taken one stage earlier from a weaker cell, so s and sb,
-* and e and eb, cross near mid-rail.
-xcaln cal_n phi_cal vddd vss sg13g2_inv_2    ; sets the s to sb skew
-xs s cal_n vddd vss sg13g2_inv_4             ; four TG gates and wiring, tens of fF
-xsb sb phi_cal vddd vss sg13g2_inv_2         ; one stage fewer, weaker to match s
+* pd holds every drive in the calibrate state. Each NOR takes phi_cal on its output-side PMOS,
+* so the series PMOS that pd drives is already charged when phi_cal falls.
+xcaln cal_n pd phi_cal vddd vss sg13g2_nor2_2    ; slow series pull-up, so it drives gate inputs only
+xcaleq cal_eq pd phi_cal vddd vss sg13g2_nor2_2  ; own copy for the equalizer, halves the load on cal_n
+xcal cal_p cal_n vddd vss sg13g2_inv_2           ; light load, sets the s to sb skew
+xs s cal_n vddd vss sg13g2_inv_4                 ; four TG gates and wiring, tens of fF
+xsb sb cal_p vddd vss sg13g2_inv_4               ; same load as s
 
 * EQUALIZER DELAY
-* Long-channel delay cells move by about 1.5 between slow and fast, against
-* 2.3 for plain buffers, so three of them and a short one keep the e fall
-* 1 to 2 ns after s.
-xeqd1 eq_d1 phi_cal vddd vss sg13g2_dlygate4sd3_1  ; 0.30 to 0.46 ns each
-xeqd2 eq_d2 eq_d1 vddd vss sg13g2_dlygate4sd3_1
-xeqd3 eq_d3 eq_d2 vddd vss sg13g2_dlygate4sd3_1
-xeqd4 eq_d4 eq_d3 vddd vss sg13g2_dlygate4sd1_1    ; trims the fast corner above 1 ns
-xeqn eq_n phi_cal eq_d4 vddd vss sg13g2_nor2_1     ; e rises with phi_cal, falls with the delayed copy
-xe e eq_n vddd vss sg13g2_inv_4                    ; equalizer TG gates
-xeb eb phi_cal eq_d4 vddd vss sg13g2_nor2_2        ; one stage fewer than e, slow series pull-up
+* The equalizer opens 0.3 to 0.8 ns after the small gates over the corners and crossings,
+* and both halves are off at least 0.55 ns before phi_amp starts to rise at 20 MS/s. With
+* 0.3 ns at fast the small gates' charge was not yet shared and the residual offset nearly
+* doubled.
+xeqd1 eq_d1 cal_eq vddd vss sg13g2_dlygate4sd3_1  ; long channel, spreads less over the corners than buffers
+xeqd2 eq_d2 eq_d1 vddd vss sg13g2_dlygate4sd1_1   ; short, keeps the fast corner near 0.4 ns
+xeq eq eq_d2 cal_eq vddd vss sg13g2_nand2_2       ; delayed input on the output-side NMOS, drives two wide inverters
+xeqb eq_b eq vddd vss sg13g2_inv_4                ; input of the e driver
+xe e eq_b vddd vss sg13g2_inv_8                   ; four equalizer NMOS gates of 3/0.3 um and wiring
+xeb eb eq vddd vss sg13g2_inv_8                   ; one wide PMOS pull-up for the half that conducts near vcm
 
 * DAC SPLIT
-xsplit split phi_amp phi_latch vddd vss sg13g2_or2_1   ; drives seven gates
+xsplitn split_n phi_amp phi_latch ffrstb vddd vss sg13g2_o21ai_1  ; OR2 gated by pd, so the split stays equal in power-down
+xsplit split split_n vddd vss sg13g2_inv_1                         ; drives seven gates, as the OR2's own output stage did
 xsel0b sel0b code0 split vddd vss sg13g2_nand2_1       ; a few fF of switch gate
 xsel0 sel0 sel0b vddd vss sg13g2_inv_1
 xsel1b sel1b code1 split vddd vss sg13g2_nand2_1
@@ -41,7 +44,7 @@ xrngb rngb range vddd vss sg13g2_inv_1          ; static, mirror switch gates
 xrng rng rngb vddd vss sg13g2_inv_1
 
 * STROBE AND FLIP-FLOP CONTROL
-xffrstb ffrstb pd vddd vss sg13g2_inv_1            ; flip-flop reset and strobe gate
+xffrstb ffrstb pd vddd vss sg13g2_inv_1            ; flip-flop reset, strobe and DAC split gate
 xstrobeb strobeb phi_latch ffrstb vddd vss sg13g2_nand2_2  ; latch reset and tail switches
 xstrobe strobe strobeb vddd vss sg13g2_inv_2
 
@@ -49,7 +52,7 @@ xstrobe strobe strobeb vddd vss sg13g2_inv_2
 * Six long-channel delay cells and a short one give 1.6 ns at ff 1.32 V -20 C and
 * 3.3 ns at ss 1.08 V 85 C, after the latch has decided and before the 20 MS/s
 * strobe ends.
-xffd1 ff_d1 phi_latch vddd vss sg13g2_dlygate4sd3_1  ; 0.29 to 0.43 ns rising each
+xffd1 ff_d1 strobe vddd vss sg13g2_dlygate4sd3_1     ; from the strobe, so static in power-down; 0.29 to 0.43 ns rising each
 xffd2 ff_d2 ff_d1 vddd vss sg13g2_dlygate4sd3_1
 xffd3 ff_d3 ff_d2 vddd vss sg13g2_dlygate4sd3_1
 xffd4 ff_d4 ff_d3 vddd vss sg13g2_dlygate4sd3_1

@@ -42,6 +42,19 @@ Bq q vss V = v(vddd) * (v(latched) < 0.5*v(vddd) && v(late_zero) > 0.5*v(vddd) ?
 Bqb qb vss V = v(vddd) * (v(latched) > 0.5*v(vddd) && v(late_one) > 0.5*v(vddd) ? 0 : 1)
 Bstrobeb strobeb vss V = v(vddd) - (v(latched) > 0.5*v(vddd) ? v(late_one) : v(late_zero))
 
+* RESET SWITCH DRIVES
+* The small gates follow phi_cal after small_delay, and each half of the equalizer after its
+* own delay. eq_stuck holds the equalizer closed.
+Tsmall phi_cal vss s vss z0=1meg td={small_delay}
+Rsmall s vss 1meg
+Bsb sb vss V = v(vddd) - v(s)
+Te phi_cal vss e_line vss z0=1meg td={e_delay}
+Re e_line vss 1meg
+Be e vss V = max(v(e_line), eq_stuck*v(vddd))
+Teb phi_cal vss eb_line vss z0=1meg td={eb_delay}
+Reb eb_line vss 1meg
+Beb eb vss V = v(vddd) - v(eb_line)
+
 * ANALOG OUTPUTS
 Blatp latp_source vss V = 0.45 + 0.5*chain_gain*(v(signal) - v(threshold) - analog_shift)
 Blatn latn_source vss V = 0.45 - 0.5*chain_gain*(v(signal) - v(threshold) - analog_shift)
@@ -151,4 +164,5 @@ Xinn vss vss vss vss sg13_lv_pmos w=1u l=1u
 .param lsb=0.125m range_ratio=4 cal_step=0.5 residual=0 pixel_leak=0
 .param polarity=1 chain_gain=120 analog_shift=0
 .param clock_delay=2.5n decision_delay_one=1n decision_delay_zero=1n
+.param small_delay=0.2n e_delay=0.7n eb_delay=0.9n eq_stuck=0
 .param tau_wake=315n tau_coarse=450n tau_fine=215n pd_clears=1

@@ -1,0 +1,14 @@
+Hit timing on a stand-in whose equalizer halves open 0.5 and 0.8 ns after the small gates
+* expect eq_delay_ns 0.5 0.02
+* expect eq_delay_max_ns 0.8 0.02
+* expect e_margin_ns 1.3 0.1
+* expect eb_margin_ns 1 0.1
+* expect equalizer_margin_ns 1 0.1
+.include standin.spice
+.include ../../benches/fixture.inc
+.include ../../benches/drive.inc
+.param tcyc=50n tper=50n tcal=22n tamp=24n tlat=44n tend=49n vcmi=0.7
+.param code=32 rng=0 calbit=0 pixoff=0 sig1=0.5m sig2=3.5m per1=100n per2=100n
+.param small_delay=0.2n e_delay=0.7n eb_delay=1n
+.include ../../benches/hit_timing_margins.inc
+.end
