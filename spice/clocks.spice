@@ -49,9 +49,9 @@ xstrobeb strobeb phi_latch ffrstb vddd vss sg13g2_nand2_2  ; latch reset and tai
 xstrobe strobe strobeb vddd vss sg13g2_inv_2
 
 * FLIP-FLOP CLOCK
-* Six long-channel delay cells and a short one give 1.6 ns at ff 1.32 V -20 C and
-* 3.3 ns at ss 1.08 V 85 C, after the latch has decided and before the 20 MS/s
-* strobe ends.
+* Six long-channel delay cells and a short one after the strobe give 1.6 ns at ff 1.32 V
+* -20 C and 3.5 ns at ss 1.08 V 85 C from phi_latch, after the latch has decided and before
+* the 20 MS/s strobe ends.
 xffd1 ff_d1 strobe vddd vss sg13g2_dlygate4sd3_1     ; from the strobe, so static in power-down; 0.29 to 0.43 ns rising each
 xffd2 ff_d2 ff_d1 vddd vss sg13g2_dlygate4sd3_1
 xffd3 ff_d3 ff_d2 vddd vss sg13g2_dlygate4sd3_1
