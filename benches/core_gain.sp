@@ -12,13 +12,13 @@ Xbias vdda 0 ibias pd vbn vbp vcm vcmb idac bias
 Xw_idac idac 0 cparasitic c=5p                 ; the DAC's gate load on the replica
 
 * SWITCH DRIVES
-* Calibrate ends at 45 ns in every 100 ns cycle, the equalizer 1.5 ns later, with the
+* Calibrate ends at 45 ns in every 100 ns cycle, the equalizer 0.5 ns later, with the
 * 100 ps edges and full swing of the clocks block's standard cells.
 .param tcyc=100n
 Vs s 0 PULSE({vdd} 0 45n 100p 100p 54.8n {tcyc})
 Vsb sb 0 PULSE(0 {vdd} 45n 100p 100p 54.8n {tcyc})
-Ve e 0 PULSE({vdd} 0 46.5n 100p 100p 53.3n {tcyc})
-Veb eb 0 PULSE(0 {vdd} 46.5n 100p 100p 53.3n {tcyc})
+Ve e 0 PULSE({vdd} 0 45.5n 100p 100p 54.3n {tcyc})
+Veb eb 0 PULSE(0 {vdd} 45.5n 100p 100p 54.3n {tcyc})
 
 * PIXEL
 * A 0.5 mV differential step at 48 ns with 1 ns edges, positive in the first cycle and
