@@ -1,6 +1,7 @@
 # SIZES
 set pair1_w 3;  set pair1_l 0.5
 set tail1_fingers 25
+set copy_w 0.5                      ;# tail copy at the pair's current density
 set diode_w 5;  set bleed_w 8;  set pmos_l 1
 set pair_w 2;   set pair_l 0.3
 set tail_fingers 12
@@ -593,7 +594,9 @@ proc pd {w l} { global dummy_p; return [mos sg13_lv_pmos $w $l 1 {*}$dummy_p wel
 proc rd {} { global segment_l; return [res $segment_l vss vss] }
 
 set first_rows [list \
-    [list [mos sg13_lv_nmos $bias_w $bias_l 2 bleedgate vbn vss] \
+    [list [mos sg13_lv_nmos $copy_w $pair1_l 1 bleedgate inp tailcopy] \
+          [mos sg13_lv_nmos $copy_w $pair1_l 1 bleedgate inn tailcopy] \
+          [mos sg13_lv_nmos $bias_w $bias_l 2 tailcopy vbn vss] \
           [mos sg13_lv_nmos $bias_w $bias_l $tail1_fingers tail1 vbn vss]] \
     [list [nd $pair1_w $pair1_l] \
           [mos sg13_lv_nmos $pair1_w $pair1_l 1 a1n inp tail1] \
