@@ -63,7 +63,7 @@ layout-png: build/layout/core.gds
 # each passive corner
 CROSSINGS   := signoff/crossings/crossings.toml
 EXTREMES    := ss_hot,ss_high_cold,ss_high_hot,ff_low_hot,ff_low_cold,ff_cold
-ROW_BENCHES := wake_pd wake_range dac_codes threshold offset function overload overload20 settling \
+ROW_BENCHES := wake_pd wake_range dac_fine dac_coarse threshold offset function overload overload20 settling \
                noise hit_timing supply model calibration
 crossings: check-tools layout
 	mkdir -p build/crossings

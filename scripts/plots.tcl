@@ -47,8 +47,8 @@ set style "set terminal pngcairo size 640,420 font ',10'\nset grid\nset key left
 # THRESHOLD AGAINST CODE
 set lines {}
 foreach corner $corners {
-    set text [read_text [file join $spec dac_codes $corner run.log]]
-    foreach range {0 1} {
+    foreach range {0 1} bench {dac_fine dac_coarse} {
+        set text [read_text [file join $spec $bench $corner run.log]]
         set rows ""
         set count 0
         foreach line [split $text \n] {
@@ -57,7 +57,7 @@ foreach corner $corners {
                 incr count
             }
         }
-        if {$count != 64} {fail "the dac_codes log at $corner gives $count codes in range $range"}
+        if {$count != 64} {fail "the $bench log at $corner gives $count codes in range $range"}
         set path [file join $data threshold_${corner}_$range.dat]
         write_text $path $rows
         set name [lindex {fine coarse} $range]
