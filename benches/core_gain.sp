@@ -19,6 +19,8 @@ Vs s 0 PULSE({vdd} 0 45n 100p 100p 54.8n {tcyc})
 Vsb sb 0 PULSE(0 {vdd} 45n 100p 100p 54.8n {tcyc})
 Ve e 0 PULSE({vdd} 0 45.5n 100p 100p 54.3n {tcyc})
 Veb eb 0 PULSE(0 {vdd} 45.5n 100p 100p 54.3n {tcyc})
+* the output reset for the first 2 ns of every calibrate after the first
+Vrb rb 0 PULSE({vdd} 0 {tcyc} 100p 100p 1.8n {tcyc})
 
 * PIXEL
 * A 0.5 mV differential step at 48 ns with 1 ns edges, positive in the first cycle and
@@ -32,7 +34,7 @@ Rsrc_p src_p inp 2k
 Rsrc_n src_n inn 2k
 
 * CORE AND ITS LOAD
-Xcore vdda 0 inp inn vbn vcm vcmb s sb e eb a1p a1n outp outn core
+Xcore vdda 0 inp inn vbn vcm vcmb s sb e eb rb a1p a1n outp outn core
 Xbuffer vdda 0 outp outn latp latn vbn buffer
 
 .control

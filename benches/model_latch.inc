@@ -14,7 +14,7 @@ Xdrv_lat phi_latch lat_src vddd 0 sg13g2_buf_4
 Vzero zero 0 0
 Xbias vdda 0 ibias zero vbn vbp vcm vcmb idac bias
 Xclocks vddd 0 phi_cal phi_amp phi_latch zero zero zero zero zero zero zero zero zero
-+ s sb e eb sel0 sel0b sel1 sel1b sel2 sel2b sel3 sel3b sel4 sel4b sel5 sel5b selcal selcalb
++ s sb e eb rb sel0 sel0b sel1 sel1b sel2 sel2b sel3 sel3b sel4 sel4b sel5 sel5b selcal selcalb
 + rng rngb strobe strobeb ffclk ffrstb clocks
 Xdac vdda 0 idac a1n a1p sel0 sel0b sel1 sel1b sel2 sel2b sel3 sel3b sel4 sel4b sel5 sel5b
 + selcal selcalb rng rngb dac

@@ -10,6 +10,7 @@ set segment_l 19
 set load_segment_l 21
 set res_w 0.5
 set switch_l 0.3
+set output_reset_w 4
 set c1_unit 5.63
 set c2_unit 3.96
 set c34_unit 5.66
@@ -21,10 +22,10 @@ set pitch 0.8
 set strip_pitch 1.2
 set device_gap 0.6
 set margin 0.5
-set global_nets {vdda vss vbn vcm vcmb s sb e eb}
+set global_nets {vdda vss vbn vcm vcmb s sb e eb rb}
 # The switch drives take the lowest tracks and vdda stands between them and the bias lines,
 # since a drive edge on a bias line's neighbour kicks every stage's current at once.
-set global_order {s sb e eb vdda vbn vcm vcmb vss}
+set global_order {s sb e eb rb vdda vbn vcm vcmb vss}
 set signal_nets {inp inn a1p a1n a2p a2n a3p a3n a4p a4n}
 set floating_nets {x2p x2n x3p x3n x4p x4n outp outn}
 
@@ -288,7 +289,7 @@ proc region {name x0 y0 rows {shared 0}} {
     }
 
     # Switch drives take the lowest tracks of a channel part, with a vss track above them.
-    set drives {s sb e eb}
+    set drives {s sb e eb rb}
     foreach key [array names parts] {
         set first {}
         set rest {}
@@ -303,8 +304,8 @@ proc region {name x0 y0 rows {shared 0}} {
     # A channel whose two parts both carry signals gets a full-width vss track between
     # them, which keeps a stage's output tracks off its input tracks (Miller capacitance).
     for {set channel 0} {$channel <= $row_count} {incr channel} {
-        set up_signals [llength [lsearch -all -inline -not -regexp $parts($channel,up) {^(vss|vdda|s|sb|e|eb|vbn|vcm|vcmb)$}]]
-        set down_signals [llength [lsearch -all -inline -not -regexp $parts($channel,down) {^(vss|vdda|s|sb|e|eb|vbn|vcm|vcmb)$}]]
+        set up_signals [llength [lsearch -all -inline -not -regexp $parts($channel,up) {^(vss|vdda|s|sb|e|eb|rb|vbn|vcm|vcmb)$}]]
+        set down_signals [llength [lsearch -all -inline -not -regexp $parts($channel,down) {^(vss|vdda|s|sb|e|eb|rb|vbn|vcm|vcmb)$}]]
         if {$up_signals > 0 && $down_signals > 0} {
             if {[lindex $parts($channel,down) 0] ne "vss"} {
                 set parts($channel,down) [concat vss [lsearch -all -inline -not $parts($channel,down) vss]]
@@ -318,7 +319,7 @@ proc region {name x0 y0 rows {shared 0}} {
     # The switch drives take the outer columns, and a vss riser stands between them and the
     # rest, because a drive edge beside a floating node's riser kicks the stored charge.
     set ordered {}
-    foreach group {{s sb e eb} {vss} {vdda vbn vcm vcmb}} {
+    foreach group {{s sb e eb rb} {vss} {vdda vbn vcm vcmb}} {
         foreach net $group {
             if {[lsearch $region_nets $net] >= 0} { lappend ordered $net }
         }
@@ -666,7 +667,7 @@ proc switch_row {top_p top_n ref offset} {
 
 # GAIN STAGES
 proc gain_rows {previous_p previous_n unit count extra inp inn outp outn tail load_gap} {
-    global pair_w pair_l bias_w bias_l tail_fingers segment_l load_segment_l
+    global pair_w pair_l bias_w bias_l tail_fingers segment_l load_segment_l switch_l output_reset_w
 
     # five load segments a side, joined top and bottom in turn
     # The loads share the tail's row and end on a top terminal, so the output rises into the
@@ -695,7 +696,8 @@ proc gain_rows {previous_p previous_n unit count extra inp inn outp outn tail lo
         [nd $pair_w $pair_l]]
     return [list \
         [concat [list [mos sg13_lv_nmos $bias_w $bias_l $tail_fingers $tail vbn vss]] $loads] \
-        [coupling_row $unit $count $inp $previous_p $inn $previous_n $extra $pair] \
+        [concat [coupling_row $unit $count $inp $previous_p $inn $previous_n $extra $pair] \
+            [list [mos sg13_lv_pmos $output_reset_w $switch_l 1 $outp rb $outn well]]] \
         [switch_row $inp $inn vcm -12]]
 }
 
@@ -784,7 +786,7 @@ proc port_label {net x y} {
     port make $port_index
     port use [expr {$net eq "vdda" ? "power" : $net eq "vss" ? "ground" : "signal"}]
 }
-foreach net {vdda vss inp inn vbn vcm vcmb s sb e eb a1p a1n outp outn} {
+foreach net {vdda vss inp inn vbn vcm vcmb s sb e eb rb a1p a1n outp outn} {
     if {[lsearch $global_nets $net] >= 0} {
         port_label $net 0.15 [global_track_y $net]
     } elseif {$net in $floating_nets} {

@@ -1,4 +1,4 @@
-.subckt clocks vddd vss phi_cal phi_amp phi_latch pd cal range code0 code1 code2 code3 code4 code5 s sb e eb sel0 sel0b sel1 sel1b sel2 sel2b sel3 sel3b sel4 sel4b sel5 sel5b selcal selcalb rng rngb strobe strobeb ffclk ffrstb
+.subckt clocks vddd vss phi_cal phi_amp phi_latch pd cal range code0 code1 code2 code3 code4 code5 s sb e eb rb sel0 sel0b sel1 sel1b sel2 sel2b sel3 sel3b sel4 sel4b sel5 sel5b selcal selcalb rng rngb strobe strobeb ffclk ffrstb
 
 * RESET SWITCH DRIVES
 * pd holds every drive in the calibrate state. Each NOR takes phi_cal on its output-side PMOS,
@@ -20,6 +20,19 @@ xeq eq eq_d2 cal_eq vddd vss sg13g2_nand2_2       ; delayed input on the output-
 xeqb eq_b eq vddd vss sg13g2_inv_4                ; input of the e driver
 xe e eq_b vddd vss sg13g2_inv_8                   ; four equalizer NMOS gates of 3/0.3 um and wiring
 xeb eb eq vddd vss sg13g2_inv_8                   ; one wide PMOS pull-up for the half that conducts near vcm
+
+* OUTPUT RESET
+* rb is low for the first 1.5 to 2.5 ns of calibrate and shorts each gain stage's outputs, so
+* the swing that an overload leaves on A2 to A4 is gone before their loads settle the stored
+* offset. In power-down cal_n stays low and the chain's end stays low, so rb stays high.
+xrstd1 reset_d1 cal_n vddd vss sg13g2_dlygate4sd3_1
+xrstd2 reset_d2 reset_d1 vddd vss sg13g2_dlygate4sd3_1
+xrstd3 reset_d3 reset_d2 vddd vss sg13g2_dlygate4sd3_1
+xrstd4 reset_d4 reset_d3 vddd vss sg13g2_dlygate4sd3_1
+xrstd5 reset_d5 reset_d4 vddd vss sg13g2_dlygate4sd3_1
+xrstn reset_n cal_n reset_d5 vddd vss sg13g2_nand2b_1  ; low while calibrate has started and the delayed edge has not
+xrsti reset reset_n vddd vss sg13g2_inv_1
+xrb rb reset vddd vss sg13g2_inv_4                      ; three PMOS gates of 4/0.3 um and wiring along the core
 
 * DAC SPLIT
 xsplitn split_n phi_amp phi_latch ffrstb vddd vss sg13g2_o21ai_1  ; OR2 gated by pd, so the split stays equal in power-down

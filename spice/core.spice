@@ -1,4 +1,4 @@
-.subckt core vdda vss inp inn vbn vcm vcmb s sb e eb a1p a1n outp outn
+.subckt core vdda vss inp inn vbn vcm vcmb s sb e eb rb a1p a1n outp outn
 
 * FIRST STAGE
 XA1 vdda vss inp inn a1p a1n vbn input_stage
@@ -26,6 +26,7 @@ XS2 vdda vss x2p x2n vcm s sb e eb reset_switch
 * A2 in calibrate, where a 40 mV step of the pixel reset level reaches A2 through C1 while A1
 * settles, so it is half of the first cut's 46 fF now that CA narrows the amplify band as well.
 XA2 vdda vss x2p x2n a2p a2n vbn gain_stage
+XM2 a2p rb a2n vdda sg13_lv_pmos w=4u l=0.3u  ; output reset, takes an overload swing of 0.19 V to 0.1 mV within the pulse at ss, 1.32 V, 85 C
 XCF a2p a2n cap_cmim w=3.9u l=3.9u  ; 23 fF across the outputs, sets the amplify pole with CA
 XC2P1 x3p a2p cap_cmim w=3.96u l=3.96u  ; 50 fF in two units
 XC2P2 x3p a2p cap_cmim w=3.96u l=3.96u  ; 50 fF in two units
@@ -35,6 +36,7 @@ XS3 vdda vss x3p x3n vcm s sb e eb reset_switch
 
 * THIRD STAGE
 XA3 vdda vss x3p x3n a3p a3n vbn gain_stage
+XM3 a3p rb a3n vdda sg13_lv_pmos w=4u l=0.3u  ; output reset, as XM2
 XC3P1 x4p a3p cap_cmim w=5.66u l=5.66u  ; 100 fF in two units
 XC3P2 x4p a3p cap_cmim w=5.66u l=5.66u  ; 100 fF in two units
 XC3N1 x4n a3n cap_cmim w=5.66u l=5.66u  ; 100 fF in two units
@@ -43,6 +45,7 @@ XS4 vdda vss x4p x4n vcm s sb e eb reset_switch
 
 * FOURTH STAGE
 XA4 vdda vss x4p x4n a4p a4n vbn gain_stage
+XM4 a4p rb a4n vdda sg13_lv_pmos w=4u l=0.3u  ; output reset, as XM2
 XC4P1 outp a4p cap_cmim w=5.66u l=5.66u  ; 100 fF in two units
 XC4P2 outp a4p cap_cmim w=5.66u l=5.66u  ; 100 fF in two units
 XC4N1 outn a4n cap_cmim w=5.66u l=5.66u  ; 100 fF in two units

@@ -5,11 +5,11 @@ Xbias vdda vss ibias pd vbn vbp vcm vcmb idac bias
 
 * CLOCKS AND DAC STEERING
 Xclocks vddd vss phi_cal phi_amp phi_latch pd cal range code0 code1 code2 code3 code4 code5
-+ s sb e eb sel0 sel0b sel1 sel1b sel2 sel2b sel3 sel3b sel4 sel4b sel5 sel5b selcal selcalb rng rngb
++ s sb e eb rb sel0 sel0b sel1 sel1b sel2 sel2b sel3 sel3b sel4 sel4b sel5 sel5b selcal selcalb rng rngb
 + strobe strobeb ffclk ffrstb clocks
 
 * SIGNAL CHAIN
-Xcore vdda vss inp inn vbn vcm vcmb s sb e eb a1p a1n corep coren core
+Xcore vdda vss inp inn vbn vcm vcmb s sb e eb rb a1p a1n corep coren core
 * thp raises the threshold, so it feeds the drain of the inp device (a1n)
 Xdac vdda vss idac a1n a1p sel0 sel0b sel1 sel1b sel2 sel2b sel3 sel3b sel4 sel4b sel5 sel5b
 + selcal selcalb rng rngb dac
@@ -29,6 +29,7 @@ Xw_s s vss cparasitic c=12f             ; reset drives span S2 to S5
 Xw_sb sb vss cparasitic c=12f
 Xw_e e vss cparasitic c=12f
 Xw_eb eb vss cparasitic c=12f
+Xw_rb rb vss cparasitic c=12f
 Xw_strobe strobe vss cparasitic c=4f
 Xw_q q vss cparasitic c=3f
 Xw_qb qb vss cparasitic c=3f
