@@ -10,7 +10,7 @@ set segment_l 19
 set load_segment_l 21
 set res_w 0.5
 set switch_l 0.3
-set output_reset_w 4
+set output_reset_w 4                 ;# gain-stage output reset
 set c1_unit 5.63
 set c2_unit 3.96
 set c34_unit 5.66
@@ -694,6 +694,8 @@ proc gain_rows {previous_p previous_n unit count extra inp inn outp outn tail lo
         [mos sg13_lv_nmos $pair_w $pair_l 1 $outp $inn $tail] \
         [mos sg13_lv_nmos $pair_w $pair_l 1 $outn $inp $tail] \
         [nd $pair_w $pair_l]]
+    # The output reset goes at the row's far end. Beside the pair it lengthened the floating
+    # stubs and cost the chain 2.6 % of its gain.
     return [list \
         [concat [list [mos sg13_lv_nmos $bias_w $bias_l $tail_fingers $tail vbn vss]] $loads] \
         [concat [coupling_row $unit $count $inp $previous_p $inn $previous_n $extra $pair] \
