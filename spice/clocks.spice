@@ -24,13 +24,14 @@ xeb eb eq vddd vss sg13g2_inv_8                   ; one wide PMOS pull-up for th
 * OUTPUT RESET
 * rb is low for the first 1.5 to 2.5 ns of calibrate and shorts each gain stage's outputs, so
 * the swing that an overload leaves on A2 to A4 is gone before their loads settle the stored
-* offset. In power-down cal_n stays low and the chain's end stays low, so rb stays high.
-xrstd1 reset_d1 cal_n vddd vss sg13g2_dlygate4sd3_1
+* offset. In power-down cal_r stays low and the chain's end stays low, so rb stays high.
+xcalr cal_r pd phi_cal vddd vss sg13g2_nor2_1   ; own copy, so the small gates' drive keeps its load and timing
+xrstd1 reset_d1 cal_r vddd vss sg13g2_dlygate4sd3_1
 xrstd2 reset_d2 reset_d1 vddd vss sg13g2_dlygate4sd3_1
 xrstd3 reset_d3 reset_d2 vddd vss sg13g2_dlygate4sd3_1
 xrstd4 reset_d4 reset_d3 vddd vss sg13g2_dlygate4sd3_1
 xrstd5 reset_d5 reset_d4 vddd vss sg13g2_dlygate4sd3_1
-xrstn reset_n cal_n reset_d5 vddd vss sg13g2_nand2b_1  ; low while calibrate has started and the delayed edge has not
+xrstn reset_n cal_r reset_d5 vddd vss sg13g2_nand2b_1  ; low while calibrate has started and the delayed edge has not
 xrsti reset reset_n vddd vss sg13g2_inv_1
 xrb rb reset vddd vss sg13g2_inv_4                      ; three PMOS gates of 4/0.3 um and wiring along the core
 
