@@ -26,6 +26,10 @@ XS2 vdda vss x2p x2n vcm s sb e eb reset_switch
 * A2 in calibrate, where a 40 mV step of the pixel reset level reaches A2 through C1 while A1
 * settles, so it is half of the first cut's 46 fF now that CA narrows the amplify band as well.
 XA2 vdda vss x2p x2n a2p a2n vbn gain_stage
+* XM2 to XM4 short each gain stage's outputs while rb is low, for the first 1.5 to 2.5 ns of
+* calibrate. The stage inputs are already held at vcm then, so after an overload the loads
+* only settle the stage's own offset instead of a swing of several hundred mV. A PMOS alone
+* conducts at these outputs, which sit 0.7 V or more above vss.
 XM2 a2p rb a2n vdda sg13_lv_pmos w=4u l=0.3u  ; output reset, takes an overload swing of 0.19 V to 0.1 mV within the pulse at ss, 1.32 V, 85 C
 XCF a2p a2n cap_cmim w=3.9u l=3.9u  ; 23 fF across the outputs, sets the amplify pole with CA
 XC2P1 x3p a2p cap_cmim w=3.96u l=3.96u  ; 50 fF in two units
