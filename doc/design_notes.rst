@@ -297,8 +297,9 @@ which lifts the latch inputs by about 0.11 V before the strobe and uses some of 
 headroom.
 
 After the fix a 20 mV overload moves the next decision at 20 MS/s by 0.40 mV (after -20 mV)
-and -0.41 mV (after +20 mV) at slow, input-referred with a chain gain of 166, which is C2's
-memory after a 22 ns calibrate. It is inside the 1.5 mV overdrive and helps the decision in
+and -0.41 mV (after +20 mV) at slow, input-referred with a chain gain of 166, which we took then
+for C2's memory after a 22 ns calibrate (the same-sign overload work below found C1 carrying
+as much of it). It is inside the 1.5 mV overdrive and helps the decision in
 the overload pattern, so nothing was changed for it.
 
 Drawn core
@@ -723,3 +724,75 @@ The datasheet's results table printed calibration_error's 1.0006 LSB as "1" agai
   distance from each limit, and marks every figure that is not met. A test case covers
   1.0006 and 0.99996 against 1, a range that crosses its limit, both orders of the values and a
   garbled value.
+
+Equalizer released after amplify had started
+--------------------------------------------
+
+The equalizers opened 1.1 to 2.0 ns after the small reset gates, and at 20 MS/s eb crossed
+90 % 2.4 to 2.7 ns after phi_amp rose at slow and ss 1.08 V 85 C. The hit_timing bench now
+reads both halves against the start of phi_amp's rise, and with the old clocks block it gave
+-0.90, -2.24 and -0.19 ns at tt, slow and fast (``signoff sim`` of hit_timing, extracted core).
+
+- Cause: three long-channel delay cells and a short one put 1.4 to 3.0 ns between the small
+  gates and the equalizer at slow, and eb came from a NOR2 whose series pull-up lagged e by
+  0.4 to 0.7 ns.
+- Fix: one dlygate4sd3 and one dlygate4sd1, a NAND2 of the delayed and undelayed calibrate
+  signals, and an inv_8 on each of e and eb, so eb rises through one wide PMOS. A second NOR2
+  feeds the equalizer path alone, which halves the load on the node that drives s. The margin
+  is now 1.07, 0.65 and 1.28 ns at tt, slow and fast and 0.57 ns at ss 1.08 V 85 C, and the
+  equalizer opens 0.31 to 0.82 ns after the small gates over the corners and crossings run.
+- A first cut drove sb and e straight from the NOR2 and NAND2. sb then crossed mid-rail
+  1.26 ns after s at slow, and e stayed on 0.63 ns into amplify. Every switch drive now comes
+  from an inverter.
+- With e one stage behind eb the margin was 0.43 to 0.59 ns at slow, limited by e. Both now
+  come from inv_8 stages of equal depth.
+- With a single dlygate4sd3 the equalizer opened 0.28 ns after the small gates at fast, before
+  their charge had been shared, and the offset sigma rose to 0.196 mV at fast (5 samples,
+  against 0.113 mV before). The added dlygate4sd1 brought it back to 0.092 mV.
+
+Power-down current
+------------------
+
+With pd high the column drew 41.5 uA at tt and 20 MS/s, 35.9 uA of it from vddd, because the
+clocks block kept switching with the phase clocks (``wake_pd`` bench).
+
+- Fix: pd enters at the front of the clocks block. The calibrate NOR2s take pd, so every
+  switch drive holds the calibrate state, the DAC split's OR2 became an o21ai gated by ffrstb,
+  and the flip-flop clock's delay chain starts from the strobe, which pd already holds low.
+  The column now draws 5.6, 5.5 and 6.7 uA at tt, slow and fast while pd is high, almost all
+  of it the reference pin's 5 uA.
+- The flip-flop clock now starts from the strobe rather than phi_latch, one gate later. The
+  decide margin at ff 1.32 V -20 C rose from 0.56 to 0.63 ns and the reset margin at ss
+  1.08 V 85 C fell from 1.75 to 1.58 ns.
+- The DAC fault's patch (tests/faults/swapped_dac_bits.patch) named the old OR2 in its context
+  and no longer applied. It was remade against the new DAC split before any fault run.
+
+A1's gain and time constant over the supply
+-------------------------------------------
+
+At ss and -20 C A1's gain went from 3.22 to 3.67 and its calibrate time constant from 7.01 to
+8.49 ns between 1.08 and 1.32 V, and at ss 1.32 V 85 C the time constant read 8.64 ns and the
+threshold's reset shift 0.219 mV (settling and threshold benches, extracted core).
+
+- Cause: the bleed reference's sink XM8 had its drain on bleedgate, which sits a diode drop
+  below vdda. Its current rose 13 % from 1.08 to 1.32 V at ss -20 C, the bleeds copied it three
+  times over, and the diode loads lost 15 % of their current. The tail and the DAC current
+  were flat within 1.4 %.
+- Fix: XM8 became a copy of the tail, with its drain held at the tail's level by two small
+  devices gated by inp and inn (XM10, XM11) whose drains share bleedgate, so the input signal
+  cancels there. The bleeds now take about half of the pair current at every supply. At ss
+  -20 C the gain reads 2.96, 3.01 and 3.07 at 1.08, 1.20 and 1.32 V and the time constant
+  6.33, 6.58 and 6.74 ns.
+- Two variants were dropped. A cascode gated by vcm ran the copy 2 to 4 % above a tail unit at
+  ss and 7 % below it at ff. A tail copy that kept the old split (a 70 or 65 kohm reference)
+  still gave 8.05 ns, or 7.76 ns with a reset shift of 0.156 mV, at ss 1.32 V 85 C, because the
+  pair's output conductance also raises the gain with the supply.
+- The cost is gain and noise. A1 gains 2.66 to 3.07 instead of 2.84 to 3.67, the noise estimate
+  rose from 191.7 to 206.1 uV at fast and from 210.8 to 218.8 uV at ff 1.08 V 85 C, and the
+  core's chain gain at fast fell from 56.6 to 51.3 against its row of 50.
+- On that branch, before the clocks change was merged, the noise bench stopped once with
+  'timestep too small' on vbn at tt with bcs passives at exactly 1.08 V, a point that no row
+  sets. It ran at 1.079 and 1.081 V and with the plate hold's inductors removed. With the
+  merged design the same point ran and read 193.4 uV. The plate hold is a solver risk at such
+  points, and ``make crossings`` runs the noise bench at every extreme and at 1.08 V.
+

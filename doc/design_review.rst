@@ -240,8 +240,9 @@ Later runs of the drawn core found one more fault, P1. It is listed here with th
        bench (row chain_gain in core.toml).
 
 The review of the drawn core, the model and the logic, and of the plan for sign-off and the
-column pitch, found E1 to E14. The rows below are the ones that are now mended. E2 to E5, E7,
-E9, E11, E12 and E14 are not built yet and stand in signoff/pending.
+column pitch, found E1 to E14. The rows below are the ones that are now mended. E2, E3 and E11
+(the core at a 28 um column pitch with interleaved capacitor pairs) are not built yet and
+stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -295,3 +296,48 @@ E9, E11, E12 and E14 are not built yet and stand in signoff/pending.
      - cal_saturated is set when every step kept its bit or every step dropped it, and such a
        search skips the rounding step.
      - ``logic`` bench (row logic_bench), whose runs end at both saturated ends.
+   * - E4, E12
+     - At 20 MS/s the equalizer's PMOS half was still on 2.4 to 2.7 ns after phi_amp rose at slow
+       and ss 1.08 V 85 C, so part of the pixel step was stored and cancelled, a threshold scale
+       error of 7 to 18 %. Its delay of 1 to 2 ns after the small gates could not fit the 2 ns
+       gap at 20 MS/s.
+     - medium
+     - The equalizer opens about 0.5 ns after the small gates through one long and one short
+       delay cell, and e and eb are each driven by an inv_8 from a NAND2, so eb rises through
+       one wide PMOS.
+     - ``hit_timing`` bench (rows hit_equalizer_margin at 0.3 ns, hit_equalizer_order and
+       hit_equalizer_delay at 1 ns), at every CI corner and by ``make crossings`` at every
+       extreme. ``offset`` bench (row residual_offset) for the injection.
+   * - E5
+     - The overload pairs ran only where the stored memory helps the decision. With the
+       same-sign pairs the memory against the decision read 0.78 mV at ss 1.08 V 85 C and
+       20 MS/s.
+     - medium
+     - The same-sign pairs (3.5 mV after +20 mV, 0.5 mV after -20 mV) run in both overload
+       benches, and each pair's memory is printed referred to the input.
+     - ``overload`` bench (rows overload_same_sign and overload_memory), ``overload20`` bench
+       (row overload_same_sign_20msps), and both at every extreme by ``make crossings``.
+   * - E7
+     - With pd high the clocks block kept switching and the column drew 35.6 uA from vddd at
+       20 MS/s.
+     - medium
+     - pd holds every output of the clocks block static in the calibrate state.
+     - ``wake_pd`` bench (row power_down_current at 10 uA, and the wake-up rows).
+   * - E9
+     - At ss 1.32 V -20 C A1's gain and calibrate time constant rose with the supply, and
+       a1_time_constant read 8.19 ns and threshold_reset_shift 0.219 mV against 8 ns and
+       0.15 mV.
+     - medium
+     - The bleed reference's sink is a copy of A1's tail with its drain held at the tail's
+       level, so the bleeds take a fixed share of the pair current at every supply.
+     - ``settling`` and ``threshold`` benches (rows a1_time_constant, threshold_reset_shift)
+       at every CI corner, and every bench with a row at every extreme of process, supply and
+       temperature by ``make crossings`` (doc/crossings.md).
+   * - E14
+     - At 20 MS/s A1's calibrate leaves part of a 40 mV pixel-to-pixel reset step on C1, about
+       2 mV at the input, and no bench changed the reset level from cycle to cycle at 20 MS/s.
+     - medium (stretch)
+     - A stretch row runs 20 MS/s decisions 1.5 mV either side of the threshold with the reset
+       level alternating by +-20 mV, and the datasheet states what it shows.
+     - ``overload20`` bench (stretch row reset_step_20msps).
+
