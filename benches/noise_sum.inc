@@ -27,7 +27,9 @@ let supply = @vdda[dc]
 
 * AMPLIFY-STATE GAINS
 * An operating point can fail from the state that another analysis leaves, so the circuit is
-* read again before each one.
+* read again before each one, the first included: from the held operating point left in place
+* the AC's own operating point failed source stepping at slow and took the transient fallback.
+reset
 alter @vcal_src[pulse] = [ 0 0 45n 1n 1n 53n 1 ]
 alter @vamp_src[pulse] = [ $&supply $&supply 48n 1n 1n 39n 1 ]
 ac lin 1 1meg 1meg

@@ -153,6 +153,12 @@ Departures from the plan
 - The clocks block with the flip-flop and the decision gate draws 18.4 uA from vddd at tt
   (supply bench, digital_ua, in the clean-clone CI run of commit 0e201e3) against its 8 uA
   line. The share of the delay chains was not measured on this circuit.
+- Each gain stage has an output reset (a PMOS across its outputs, driven by rb from the
+  clocks block for the first 1.5 to 2.5 ns of calibrate), which the plan's reset switch did
+  not have. It was added for the 20 MS/s overload memory (see "Overload memory at 20 MS/s").
+- The bleed reference's sink in A1 is a copy of A1's tail, and the bleeds take about half of
+  the pair current, so A1 gains 2.7 to 3.1 rather than about 3.2 (see "A1's gain and time
+  constant over the supply").
 
 Noise estimate referred the held charge wrongly
 -----------------------------------------------
@@ -795,4 +801,71 @@ threshold's reset shift 0.219 mV (settling and threshold benches, extracted core
   sets. It ran at 1.079 and 1.081 V and with the plate hold's inductors removed. With the
   merged design the same point ran and read 193.4 uV. The plate hold is a solver risk at such
   points, and ``make crossings`` runs the noise bench at every extreme and at 1.08 V.
+
+Overload memory at 20 MS/s
+--------------------------
+
+The overload benches now run the same-sign pairs as well (3.5 mV after +20 mV, 0.5 mV after
+-20 mV), and print each pair's memory referred to the input: the shift of corep - coren as
+phi_latch rises, against a run with 0 mV in the first cycle, over the gain between two such
+runs. At 10 MS/s the memory is 0.01 to 0.06 mV at every corner run. At 20 MS/s it read 0.67,
+0.72 and 0.53 mV at tt, slow and fast, 0.99 mV at ss 1.08 V 85 C and 1.35 mV at ss 1.32 V
+85 C, where 3.5 mV after +20 mV was decided wrong (``signoff sim`` of overload20, extracted
+core, after the A1 change above).
+
+- Cause: after the overload the 22 ns calibrate left part of the swing on every pair. Read
+  from each pair's stored voltage at the end of calibrate at ss 1.32 V 85 C, C1 held 0.58 mV
+  of it, C2 0.49, C3 0.21 and C4 0.10 mV, referred to the input. The gain stages' outputs
+  swing by up to 0.19 V in an overload, and their loads take 6 to 7 ns to settle it onto the
+  pairs.
+- Fix: a PMOS of 4/0.3 um across each gain stage's outputs, driven by a new drive rb from the
+  clocks block, shorts them for the first 1.5 to 2.5 ns of calibrate, while the stage inputs
+  are already held at vcm. A2's swing then falls from 187 mV to 0.13 mV within the pulse, and
+  the memory reads 0.26, 0.18 and 0.27 mV at tt, slow and fast, 0.37 mV at ss 1.08 V 85 C
+  and 0.52 mV at ss 1.32 V 85 C, nearly all of it C1's. This is an addition to the plan's
+  reset switch. rb stays high while pd is high.
+- Four other mends were tried at ss 1.32 V 85 C and dropped. A smaller CA (30 fF) or CF
+  (12 fF, or none) left 1.18, 1.04 and 0.84 mV and raised the noise at ff 1.08 V 85 C to 222
+  to 228 uV. Gain stages with two thirds of the load and 1.5 times the current left 0.63 mV
+  but the core's chain gain at fast fell to 44.4 against its row of 50. A2 alone at half its
+  load and twice its current left 0.84 mV, with more gate load on the floating node.
+- The cost: the core's chain gain at fast is 50.25 against 50, the supply current at tt rose
+  by about 4.3 uA (the pulse chain and the rb line), and the 20 MS/s gain to the core output
+  at ss 1.32 V 85 C fell from 61.7 to 56.7.
+- The PMOS first sat in the tail-and-loads row, where Magic routed its drain to the channel
+  below and broke the stage outputs' channel, and then at the pair's right end, where a
+  substrate tap after a well device shorted vdda to vss. At the pair's front the floating
+  stubs grew and the chain gain at fast fell to 49.90. It now sits at the far end of each
+  coupling row.
+- The 20 MS/s stretch row with the reset level alternating by +-20 mV is still missed at ss
+  85 C (2 wrong decisions of 8 at 1.08 and at 1.32 V), because C1 keeps part of the 40 mV
+  reset step after 22 ns. Its worst shift fell from 1.98 to 1.68 mV with the output reset.
+
+CI time
+-------
+
+The new rows cost about 420 CPU-seconds over the three CI corners, most of it in the overload
+benches' four more transients each and the reset-step transient of ten 20 MS/s cycles. The
+DAC's 130 operating points are now read by two benches that run side by side (fine codes with
+cal, and coarse codes with the fine ends that the range ratio needs), so the planted DAC fault
+reruns 66 points instead of 130 at each corner. In a faults-only run each fault ran its
+corners one after another, and the DAC fault took 309 s there.
+
+Noise bench's gains from a fallback operating point
+---------------------------------------------------
+
+In the clean-clone CI run of commit ccfa082 signoff noted that an operating point of the noise
+bench converged only by ngspice's transient fallback. At slow the held operating point
+converged by source stepping, but the AC analysis that follows it, which gives the gain to the
+latch and the dividers, failed source stepping from that state and took the fallback. The gain
+to the latch read 99.3 there against 115.5 from a fresh operating point, so the estimate at
+slow was 166.2 uV instead of 158.0 uV. The other corners read the same to 0.01 uV.
+
+- Cause: the AC analysis was the one analysis of the summary that did not read the circuit
+  again first, although its comment said that every one did.
+- Fix: the circuit is read again (reset) before the AC analysis as well. The noise bench then
+  ran with no fallback at tt, slow and fast.
+- The model's own noise run still holds its plates with resistors, and its operating points
+  take the transient fallback at tt and fast (its noise.log in the same run). That is the hold
+  that the model keeps since the planted DAC fault's run (see "Noise bench operating point").
 
