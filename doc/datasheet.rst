@@ -39,7 +39,11 @@ of everything before it, the pixel's own reset offset included. In amplify the c
 only the change from the reset level. The DAC's total current flows into A1's diode loads in
 both phases, split equally during calibrate, and at phi_amp only the split changes, by the code
 minus 16 LSB. The latch decides at the strobe, and the flip-flop stores q AND NOT qb, so an
-undecided latch reads as no hit. With range high the DAC current is four times larger (coarse).
+undecided latch reads as no hit. Each reset switch is two small transmission gates to the
+reset level and a wide equalizer across the pair, which opens about 0.5 ns after them and is
+off before amplify starts. For the first 1.5 to 2.5 ns of calibrate a PMOS across each gain
+stage's outputs shorts them, so the swing that an overload leaves on A2 to A4 is gone before
+their loads settle the stored offset. With range high the DAC current is four times larger (coarse).
 While cal is high a quarter-LSB cell lowers the threshold by half an LSB, so that the start-up
 search can read the midpoint between two codes in its rounding step.
 
@@ -85,7 +89,8 @@ Ports
    * - pd
      - input
      - CMOS
-     - 1 turns every bias off, holds the latch in reset and clears the flip-flop
+     - 1 turns every bias off, holds the clocks block's outputs static in the calibrate
+       state, holds the latch in reset and clears the flip-flop
    * - hit
      - output
      - CMOS
@@ -152,10 +157,12 @@ Timing
      - Action
    * - 0 to 45 ns
      - phi_cal
-     - pixel at its reset level, S2 to S5 closed, DAC split equal, latch in reset
+     - pixel at its reset level, S2 to S5 closed, gain-stage outputs shorted for the first
+       1.5 to 2.5 ns, DAC split equal, latch in reset
    * - 45 to 48 ns
      - gap
-     - small reset gates open at 45 ns, equalizers 1 to 2 ns later
+     - small reset gates open at 45 ns, equalizers about 0.5 ns later, both halves off
+       before phi_amp starts to rise
    * - 48 to 88 ns
      - phi_amp
      - pixel signal applied, DAC split by code
@@ -197,7 +204,7 @@ Operating conditions
 Results
 -------
 
-The table below comes from the clean-clone CI run of commit 0e201e3 (``.ci/run``, which runs
+The table below comes from the clean-clone CI run of commit 528cd78 (``.ci/run``, which runs
 ``signoff run`` on both configurations). Both configurations ended ``SIGNOFF PASS``. Parts of
 the plan that are not built yet, such as the core at a 28 um column pitch, are listed in
 signoff/pending and in the README. Transistor rows run the
@@ -212,7 +219,7 @@ estimate from .noise, because ngspice has no periodic noise analysis. Corners ar
 
 The drawn core (``signoff/core.toml``, same run) passes the kit's DRC with no error and LVS, and
 its chain gain with the bias block and buffer as load is at least 50 at every corner. It covers
-49,769 um2 (504 by 99 um).
+53,356 um2 (531 by 100 um).
 
 .. image:: core_layout.png
    :alt: Layout of the core
@@ -220,10 +227,11 @@ its chain gain with the bias block and buffer as load is at least 50 at every co
 Threshold and DAC
 -----------------
 
-The threshold is (code - 16) fine LSB, 0.121 to 0.129 mV, or four times that with range high.
-Every code's trip point was read by the ``dac_codes`` bench through A1 in the amplify state. The
-worst code error is 0.23 LSB, the coarse to fine ratio 3.91 to 4.01, and cal lowers the
-threshold by 0.498 to 0.500 LSB.
+The threshold is (code - 16) fine LSB, 0.121 to 0.130 mV, or four times that with range high.
+Every code's trip point was read through A1 in the amplify state, the fine codes by the
+``dac_fine`` bench and the coarse codes by ``dac_coarse``. The worst code error is 0.03 LSB in
+fine range and 0.22 LSB in coarse range, the coarse to fine ratio 3.92 to 4.01, and cal lowers
+the threshold by 0.498 to 0.500 LSB.
 
 .. image:: threshold_codes.png
    :alt: Threshold against DAC code
@@ -231,8 +239,8 @@ threshold by 0.498 to 0.500 LSB.
 Offset and noise
 ----------------
 
-The residual input offset after autozero, before the start-up calibration, has a sigma of 0.069,
-0.040 and 0.114 mV at tt, slow and fast over 30 fixed-seed mismatch samples (``offset`` bench,
+The residual input offset after autozero, before the start-up calibration, has a sigma of 0.056,
+0.032 and 0.103 mV at tt, slow and fast over 30 fixed-seed mismatch samples (``offset`` bench,
 +15 mV pixel offset at reset, 20 uV resolution), so the stretch row of 0.2 mV is met too.
 
 .. image:: offset_histogram.png
@@ -241,8 +249,10 @@ The residual input offset after autozero, before the start-up calibration, has a
 The input noise estimate adds the amplify-phase noise from .noise to the noise that each
 coupling pair holds from calibrate, referred through the floating plate's divider. The .noise
 analysis runs at the amplify operating point, with each floating plate held at its level from
-a transient by a noiseless inductor. It is 163.5, 150.8 and 191.7 uV at tt, slow and fast, and
-210.8 uV at ff, 1.08 V, 85 C, against 250 uV. The noise held on C1 is the largest term.
+a transient by a noiseless inductor. It is 172.7, 158.0 and 203.6 uV at tt, slow and fast, and
+216.2 uV at ff, 1.08 V, 85 C, against 250 uV. The noise held on C1 is the largest term. A1's
+bleeds now take a fixed half of the pair current at every supply, which lowered A1's gain to
+2.7 to 3.1 and raised the noise at fast by about 12 uV.
 
 .. image:: noise_terms.png
    :alt: Noise terms at each corner
@@ -253,8 +263,35 @@ Wake-up and range settling
 After pd falls the DAC current is within 1 % of final and vbn, vbp, vcm, vcmb and idac within
 1 mV after 6 to 8 cycles at 20 MS/s (``wake_pd``), and after a range change after 6 to 8 cycles
 rising and 2 to 3 falling (``wake_range``). No hit is asserted while pd is high. In power-down
-the reference pin still draws its 5 uA. The calibration logic waits 15 cycles after each of
+the clocks block holds its outputs static in the calibrate state while the phase clocks run on,
+and the column draws 5.62, 5.49 and 6.74 uA at tt, slow and fast (``wake_pd``, mean of vdda and
+vddd while pd is high at 20 MS/s, against 10 uA), nearly all of it the reference pin's 5 uA. The calibration logic waits 15 cycles after each of
 these events, which is 750 ns at 20 MS/s and 1.5 us at 10 MS/s.
+
+Overloads and 20 MS/s
+---------------------
+
+After a 20 mV overload each coupling pair must give back the charge that the overload moved
+during calibrate. The overload benches decide 1.5 mV either side of the 2 mV threshold after
+overloads of both signs, so the memory helps in one pair and works against the decision in the
+other, and they print the memory referred to the input. At 10 MS/s it is at most 0.005 mV. At
+20 MS/s, with 22 ns of calibrate, it is 0.26, 0.17 and 0.27 mV at tt, slow and fast, and every
+decision is right. The gain stages' output reset keeps it that low: without it the memory
+reached 1.35 mV at ss 1.32 V 85 C, where the adverse pair was decided wrong.
+
+At 20 MS/s the equalizers are off (e under 10 %, eb over 90 % of the rail) 1.07, 0.65 and
+1.28 ns before phi_amp starts to rise at tt, slow and fast (``hit_timing``), and they open
+0.38 to 0.74 ns after the small gates.
+
+A 20 MS/s column holds only for steady pixel reset levels. A1's calibrate time constant is
+6.1 to 6.5 ns at the CI corners, so a 40 mV step of the reset level from one pixel to the next
+leaves part of itself on C1 after 22 ns of calibrate. With the reset level alternating by
++-20 mV from cycle to cycle the stretch row reads no wrong decision at tt, slow and fast, with
+the threshold moved by up to 0.82 mV against the decision.
+At ss 85 C the same row reads 2 wrong decisions of 8 at 1.08 and at 1.32 V, with shifts of 1.30
+and 1.68 mV (``make crossings``), so at 20 MS/s the reset levels of consecutive pixels must not
+differ by 40 mV at those corners. The same-sign overload pairs are decided right at every
+extreme, with at most 0.52 mV of memory at ss 1.32 V 85 C.
 
 Start-up calibration
 --------------------
@@ -280,33 +317,34 @@ was never read, so the logic skips the rounding step, raises cal_done with cal_s
      - slow
      - fast
    * - Worst error over 31 offsets from -1.5 to +1.5 mV, bench seeds (LSB)
-     - 0.60
-     - 0.54
-     - 0.53
+     - 0.80
+     - 0.48
+     - 0.56
    * - Noise per decision from .noise (uV)
-     - 163.7
-     - 150.8
-     - 194.3
+     - 176.1
+     - 158.1
+     - 205.7
    * - Seed sets of 200 whose worst of 31 exceeds 1 LSB, own noise
      - 0 %
      - 0 %
-     - 0 %
+     - 1.0 %
    * - The same at the 250 uV noise limit
-     - 1.5 %
+     - 1.0 %
      - 0.5 %
-     - 2.5 %
+     - 1.5 %
 
-The first row is the ``calibration`` bench of the CI run of commit 0e201e3 (seeds 1000 to 1030).
+The first two rows are the ``calibration`` and ``model`` benches of the CI run of commit 528cd78 (seeds 1000 to 1030).
 The other rows are ``make calibration-stats`` on that run's parameter files, with seed sets
 apart from the bench's. The calibration is recorded on the model only. The model's noise run
-still holds the floating plates with bench resistors, so it reads 194.3 uV at fast against the
-noise bench's 191.7 uV (design notes, "Noise bench operating point").
+still holds the floating plates with bench resistors and reaches its operating point through
+ngspice's transient fallback at tt and fast, so it reads 205.7 uV at fast against the noise
+bench's 203.6 uV (design notes, "Noise bench operating point").
 
 .. image:: calibration_error.png
    :alt: Calibration error against offset
 
-The model and the extracted transistors agree on the trip point at mid code within 0.002 to
-0.059 mV (``model`` bench). The logic passes its self-checking bench in Icarus and Verilator, the
+The model and the extracted transistors agree on the trip point at mid code within 0.004 to
+0.050 mV (``model`` bench). The logic passes its self-checking bench in Icarus and Verilator, the
 reset test and Verilator's lint, and through the stock OpenROAD flow at the slow and fast
 Liberty corners with a 5 % derate it has 0.45 ns of setup and 0.13 ns of hold slack at a 50 ns
 clock, with no routing or antenna violation.
@@ -314,16 +352,22 @@ clock, with no routing or antenna violation.
 Crossings
 ---------
 
-``make crossings`` runs each block's shortest bench at ss 1.08 V 85 C, ff 1.08 V 85 C,
-ff 1.08 V -20 C and tt with wcs and bcs passives, the threshold and clock benches at the
-cold fast corners, and the function and wake benches at ss 1.32 V -20 C. Its tables are in
-``crossings.md`` (run of commit a02f4ea, before the last corner was added), and every row
-that it ran holds there. At ss 1.32 V -20 C the function, wake_pd and wake_range benches
-met their rows (``signoff sim`` at commit 06e5573: no wrong decision, wake-up in 8 cycles,
-range changes in 6 and 2 cycles). The fine threshold at mid code reads 1.70 to 1.77 mV at ff 1.32 V
--20 C, 1.73 to 1.80 mV at ff 1.08 V -20 C and 2.27 to 2.42 mV at ss 1.08 V 85 C over pixel reset
-levels of -20, 0 and +20 mV. The noise estimate reaches 211 uV at ff 1.08 V 85 C. The wake-up
-stays within 9 cycles at 20 MS/s after pd and 8 after a range change at every crossing.
+``make crossings`` runs every bench that has a row at the six extremes of process, supply and
+temperature that CI does not run (ss and ff, 1.08 and 1.32 V, -20 and 85 C, with wcs passives
+at ss and bcs at ff), the offset bench with its 30 samples, and the blocks' shortest benches at
+tt with wcs and with bcs passives, all on the extracted core. Slow and fast, the two other
+extremes, are CI's own corners. Its tables in ``doc/crossings.md`` are from the run of commit
+528cd78. Every binding row of the specification is met there but one: calibrate_settling reads
+3.01 % at ff 1.32 V -20 C, on C2, whose error 40 ns into calibrate is 23 uV (1.7 uV at the
+input) against a start that the gain stages' output reset has already cut when the bench reads
+it. The fine threshold at mid code reads 1.67 to 2.42 mV over pixel reset levels of -20, 0 and
++20 mV, the residual offset sigma reaches 0.134 mV (ff 1.08 V 85 C), the noise estimate 216 uV
+(ff 1.08 V 85 C), and the equalizer's margin is at least 0.57 ns (ss 1.08 V 85 C). A1's time
+constant is 7.6 ns at most and the threshold's reset shift 0.125 mV at most, both at ss 1.32 V
+85 C. The 20 MS/s stretch row with an alternating reset level misses at ss 85 C (2 wrong
+decisions at each supply), and three of the model's project rows miss at some extremes (its
+fine and coarse LSB at ss 85 C and ff -20 C, and its chain gain of 32.6 at ff 1.08 V 85 C).
+Each miss stands in ``signoff/pending`` with its figure and corner.
 
 Running
 -------

@@ -150,9 +150,10 @@ Departures from the plan
   from the reset switches otherwise lasted several cycles.
 - The chain gain at fast is about 60 to 70 (offset bench, fast corner), under the plan's
   "about 100". The residual offset still has room at fast.
-- The clocks block with the flip-flop and the decision gate draws 18.4 uA from vddd at tt
-  (supply bench, digital_ua, in the clean-clone CI run of commit 0e201e3) against its 8 uA
-  line. The share of the delay chains was not measured on this circuit.
+- The clocks block with the flip-flop and the decision gate draws 23.4 uA from vddd at tt
+  (supply bench, digital_ua, in the clean-clone CI run of commit 528cd78; 18.4 uA in that of
+  commit 0e201e3, before the inv_8 equalizer drivers and the output reset's pulse chain)
+  against its 8 uA line. The share of the delay chains was not measured on this circuit.
 - Each gain stage has an output reset (a PMOS across its outputs, driven by rb from the
   clocks block for the first 1.5 to 2.5 ns of calibrate), which the plan's reset switch did
   not have. It was added for the 20 MS/s overload memory (see "Overload memory at 20 MS/s").
@@ -868,4 +869,36 @@ slow was 166.2 uV instead of 158.0 uV. The other corners read the same to 0.01 u
 - The model's own noise run still holds its plates with resistors, and its operating points
   take the transient fallback at tt and fast (its noise.log in the same run). That is the hold
   that the model keeps since the planted DAC fault's run (see "Noise bench operating point").
+
+Settling figure after the output reset
+--------------------------------------
+
+In the clean-clone CI run of commit 528cd78 calibrate_settling read 1.79 % at fast against 2 %,
+where it had read 0.32 % before the output reset. The worst pair is C2, whose stored voltage
+moved from 1.56 mV at the bench's start reading to 27 uV of error 40 ns into calibrate, which
+is 2.8 uV at the input.
+
+- Cause: the bench takes the start of the step 1 ns into calibrate, and by then the gain
+  stages' output reset has already removed most of the overload's swing from C2 to C4, so the
+  percentage divides a small error by a small start. The error itself fell, at the input, from
+  47.7 to 15.4 uV on C2 at ss 1.32 V 85 C.
+- The row is met at every CI corner. The bench was not changed, and the row keeps its
+  definition from the review (finding R5).
+
+Rows missed at the extremes
+---------------------------
+
+``make crossings`` at commit 528cd78 ran every bench with a row at the six extremes outside CI
+for the first time, the model and calibration benches included. Five rows missed there, and
+none at tt, slow or fast. They stand in signoff/pending and are not mended yet.
+
+- calibrate_settling read 3.01 % at ff 1.32 V -20 C, on C2. This is the reading described in
+  "Settling figure after the output reset": 23 uV of error against a start of 0.79 mV that
+  the output reset has already cut.
+- The model's fine LSB read 0.109 to 0.144 mV against 0.11 to 0.14 mV, and its coarse LSB
+  0.426 to 0.580 mV against 0.44 to 0.56 mV, high at ss 85 C and low at ff -20 C. The rows
+  were set around the CI corners. The fine threshold at mid code stayed inside 1.5 to 2.5 mV
+  at every extreme.
+- The model's chain gain read 32.6 at ff 1.08 V 85 C against 40, with A1 at a gain of 2.66.
+- The 20 MS/s reset-step stretch row read 2 wrong decisions of 8 at ss 85 C at both supplies.
 

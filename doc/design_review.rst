@@ -314,7 +314,9 @@ stand in signoff/pending.
        20 MS/s.
      - medium
      - The same-sign pairs (3.5 mV after +20 mV, 0.5 mV after -20 mV) run in both overload
-       benches, and each pair's memory is printed referred to the input.
+       benches, and each pair's memory is printed referred to the input. At ss 1.32 V 85 C and
+       20 MS/s the adverse pair failed with 1.35 mV of memory, so a PMOS across each gain
+       stage's outputs now shorts them for the first 1.5 to 2.5 ns of calibrate.
      - ``overload`` bench (rows overload_same_sign and overload_memory), ``overload20`` bench
        (row overload_same_sign_20msps), and both at every extreme by ``make crossings``.
    * - E7

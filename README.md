@@ -25,8 +25,11 @@ During calibrate (phi_cal) the pixel sits at its reset level and S2 to S5 hold e
 input at its reset level, so each coupling pair stores the amplified offset of everything
 before it. In amplify the chain passes only the change from the reset level, and the latch
 decides at the strobe. Each reset switch is two small transmission gates to the reset level
-and a wide equalizer across the pair that opens about 1.5 ns later. The flip-flop stores q AND
-NOT qb, so an undecided latch reads as no hit.
+and a wide equalizer across the pair that opens about 0.5 ns later and is off before amplify
+starts. A PMOS across each gain stage's outputs shorts them for the first 1.5 to 2.5 ns of
+calibrate, so an overload leaves no swing on A2 to A4 to settle. The flip-flop stores q AND
+NOT qb, so an undecided latch reads as no hit. While pd is high every bias is off and the
+clocks block's outputs are static.
 
 The core (A1 to A4, C1 to C4, CA, CF and S2 to S5) is drawn by `layout/core.tcl` in Magic from
 the kit's device generators, and every row is judged on its extraction. The other blocks are
@@ -37,41 +40,50 @@ simulated from their schematics.
 ## Results
 
 The datasheet, `doc/datasheet.rst`, holds every row with its limit and its figure at tt, slow
-and fast. The figures below come from the clean-clone run of `.ci/run` of commit 0e201e3, which
-exited 0 in 28.2 minutes (1691 s) on 8 cores. There `signoff run` ended `SIGNOFF PASS` on
-core.toml and on sinzero.toml. The core is simulated from its extracted layout (Magic,
-capacitance only) and every other block from its schematic; signoff's tables label these rows
-"on the schematic" because the configuration is of kind models. The calibration rows come from
-the real-number model with parameters from block runs at the same corner.
+and fast. The figures below come from the clean-clone run of `.ci/run` of commit 528cd78, which
+exited 0 in 27.4 minutes (1642 s) on 8 cores. There `signoff run` ended `SIGNOFF PASS` on
+core.toml and on sinzero.toml (46 of 46 rows, 3 of 3 faults). The core is simulated from its
+extracted layout (Magic, capacitance only) and every other block from its schematic; signoff's
+tables label these rows "on the schematic" because the configuration is of kind models. The
+calibration rows come from the real-number model with parameters from block runs at the same
+corner.
 
 | Figure (bench) | Limit | tt | slow | fast |
 |---|---|---|---|---|
 | Wrong decisions at 10 MS/s (function) | 0 | 0 | 0 | 0 |
 | Wrong decisions after 20 mV overloads (overload) | 0 | 0 | 0 | 0 |
-| Residual input offset sigma, 30 samples (offset) | 0.4 mV | 0.069 mV | 0.040 mV | 0.114 mV |
-| Worst stored pair error 40 ns into calibrate (settling) | 2 % | 0.37 % | 0.69 % | 0.32 % |
-| Fine threshold at mid code, pixel reset -20, 0, +20 mV (threshold) | 1.5 to 2.5 mV | 1.95 to 2.11 | 2.05 to 2.17 | 1.92 to 2.05 |
-| Input noise, estimate from .noise (noise) | 250 uV | 163.5 uV | 150.8 uV | 191.7 uV |
-| Supply current at 10 MS/s (supply) | 170 uA | 135.3 uA | | |
-| Calibration error, offsets -1.5 to +1.5 mV (calibration, model) | 1 LSB | 0.60 | 0.54 | 0.53 |
+| The same with the same-sign pairs, at 10 and 20 MS/s (overload, overload20) | 0 | 0, 0 | 0, 0 | 0, 0 |
+| Residual input offset sigma, 30 samples (offset) | 0.4 mV | 0.056 mV | 0.032 mV | 0.103 mV |
+| Worst stored pair error 40 ns into calibrate (settling) | 2 % | 0.48 % | 0.33 % | 1.79 % |
+| Fine threshold at mid code, pixel reset -20, 0, +20 mV (threshold) | 1.5 to 2.5 mV | 1.98 to 2.05 | 2.11 to 2.17 | 1.92 to 1.95 |
+| Input noise, estimate from .noise (noise) | 250 uV | 173 uV | 158 uV | 204 uV |
+| Supply current at 10 MS/s (supply) | 170 uA | 139.9 uA | | |
+| Supply current while pd is high (wake_pd) | 10 uA | 5.62 uA | 5.49 uA | 6.74 uA |
+| Equalizer off before phi_amp rises, 20 MS/s (hit_timing) | 0.3 ns | 1.07 ns | 0.65 ns | 1.28 ns |
+| Calibration error, offsets -1.5 to +1.5 mV (calibration, model) | 1 LSB | 0.80 | 0.48 | 0.56 |
 | Calibration length from reset (calibration, model) | 400 | 400 | 400 | 400 |
-| Model against extracted transistors at mid code (model) | 0.15 mV | 0.002 mV | 0.009 mV | 0.059 mV |
+| Model against extracted transistors at mid code (model) | 0.15 mV | 0.004 mV | 0.005 mV | 0.050 mV |
 | Logic bench failures, unknown outputs after reset (logic) | 0 | 0, 0 | | |
 | Setup and hold slack, slow and fast Liberty with 5 % derate, violations (flow) | 0 ns | 0.45, 0.13 ns, 0 | | |
 | Wrong decisions at 20 MS/s, stretch (overload20) | 0 | 0 | 0 | 0 |
+| Wrong decisions at 20 MS/s with the reset level alternating by +-20 mV, stretch (overload20) | 0 | 0 | 0 | 0 |
 
-The noise at ff, 1.08 V, 85 C is 210.8 uV. The same run caught all four planted faults: DAC bits
-0 and 3 swapped (dac_linearity), the DAC's fine-range diode with 210 units instead of 318
-(model_fine_lsb, while model_agreement still holds), a calibration step that leaves out its
-64th read (logic_bench), and one finger of A1's quad on the wrong gate in the layout script
-(LVS). The core is 49,769 um2 (504 by 99 um). Of the 28.2 minutes, sinzero.toml's rows took
-1179 s and its three faults 438 s. A second clean-clone run, of commit ecf08a7 (the same design with
-these documents and plots), also ended `SIGNOFF PASS` on both configurations, exited 0 and took
-28.4 minutes (1706 s).
+The noise at ff, 1.08 V, 85 C is 216 uV. A 20 mV overload moves the next decision by at most
+0.005 mV at 10 MS/s and 0.27 mV at 20 MS/s, referred to the input. The same run caught all four
+planted faults: DAC bits 0 and 3 swapped (dac_linearity_fine), the DAC's fine-range diode with
+210 units instead of 318 (model_fine_lsb, while model_agreement still holds), a calibration step
+that leaves out its 64th read (logic_bench), and one finger of A1's quad on the wrong gate in
+the layout script (LVS). The core is 53,356 um2 (531 by 100 um). Of the 27.4 minutes,
+sinzero.toml's rows took 1210 s and its three faults 359 s.
+
+The settling figure at fast is C2's, and it is high because the bench takes the start of the
+step 1 ns into calibrate, when the gain stages' output reset has already removed most of it.
+Its error at 40 ns is 2.8 uV at the input.
 
 `make calibration-stats` on that run's parameter files repeated the calibration bench's 31
-offsets on 200 fresh seed sets a corner. No seed set passed 1 LSB at the corners' own noise,
-and at the 250 uV noise limit 1.5 % did at tt, 0.5 % at slow and 2.5 % at fast (model).
+offsets on 200 fresh seed sets a corner (model). At each corner's own noise no seed set passed
+1 LSB at tt and slow and 1.0 % did at fast (205.7 uV), and at the 250 uV noise limit 1.0 % did
+at tt, 0.5 % at slow and 1.5 % at fast.
 
 ## Wake-up
 
@@ -85,21 +97,22 @@ six times the replica current, so nothing waits for a slow node at wake-up.
 
 ## Crossings
 
-`make crossings` runs each block's shortest bench once at ss 1.08 V 85 C, ff 1.08 V 85 C,
-ff 1.08 V -20 C and tt with wcs and with bcs passives, the threshold bench at ss 85 C and at
-ff -20 C (both supplies), the function and hit timing benches at ff 1.32 V -20 C, and the
-function and wake benches at ss 1.32 V -20 C, on the extracted core. Its tables in
-`doc/crossings.md` are from the run of commit a02f4ea, before the ss 1.32 V -20 C corner was
-added, and every row that it ran is met there. The fine threshold at mid code reads 1.70 to
-1.77 mV at ff 1.32 V -20 C and 2.27 to 2.42 mV at ss 1.08 V 85 C over pixel reset levels of
--20, 0 and +20 mV, and the noise estimate 211 uV at ff 1.08 V 85 C, over the plan's aim of
-200 uV and under the limit of 250 uV.
-
-At ss 1.32 V -20 C the function, wake_pd and wake_range benches ran to the end with their rows
-met (`signoff sim` of signoff/crossings/crossings.toml at commit 06e5573: 0 wrong decisions,
-wake-up in 8 cycles, range changes in 6 and 2 cycles), and so did they at the six other
-crossing corners. Before the bench clock sources got 100 ps edges, all three stopped there on
-the solver (`doc/design_notes.rst`, "Transients that stopped early").
+`make crossings` runs every bench that has a row at the six extremes of process, supply and
+temperature that CI does not run (ss and ff, 1.08 and 1.32 V, -20 and 85 C, with wcs passives
+at ss and bcs at ff), the offset bench with its 30 samples, and the blocks' shortest benches at
+tt with wcs and with bcs passives, all on the extracted core. Slow and fast, the two other
+extremes, are CI's own corners. Its tables in `doc/crossings.md` are from the run of commit
+528cd78. Every binding row of the specification is met there but one: calibrate_settling reads
+3.01 % at ff 1.32 V -20 C, on C2, whose error 40 ns into calibrate is 23 uV (1.7 uV at the
+input) against a start that the gain stages' output reset has already cut when the bench reads
+it. The fine threshold at mid code reads 1.67 to 2.42 mV over pixel reset levels of -20, 0 and
++20 mV, the residual offset sigma reaches 0.134 mV (ff 1.08 V 85 C), the noise estimate 216 uV
+(ff 1.08 V 85 C), and the equalizer's margin is at least 0.57 ns (ss 1.08 V 85 C). A1's time
+constant is 7.6 ns at most and the threshold's reset shift 0.125 mV at most, both at ss 1.32 V
+85 C. The 20 MS/s stretch row with an alternating reset level misses at ss 85 C (2 wrong
+decisions at each supply), and three of the model's project rows miss at some extremes (its
+fine and coarse LSB at ss 85 C and ff -20 C, and its chain gain of 32.6 at ff 1.08 V 85 C).
+Each miss stands in `signoff/pending` with its figure and corner.
 
 ## Tools
 
@@ -127,7 +140,7 @@ The project needs:
 | `make unit` | the measurement-code tests (`tests/run.tcl`) |
 | `make layout` | the core's GDS in `build/layout/core.gds`, from `layout/core.tcl` |
 | `make layout-png` | `doc/core_layout.png` from the built GDS |
-| `make crossings` | the crossing corners, outside CI, and `doc/crossings.md` |
+| `make crossings` | every bench with a row at the extremes outside CI, and the blocks' shortest benches at tt with each passive corner, then `doc/crossings.md` |
 | `make logic` | the calibration logic's self-checking bench, reset test and lint, outside signoff |
 | `make flow` | the calibration logic through the stock OpenROAD flow, outside signoff |
 | `make calibration PARAMS=FILE [NOISE_UV=X]` | the start-up calibration on the model for one parameter file |
@@ -158,14 +171,11 @@ The project needs:
 Every row of the specification is met at the three CI corners, the transistor rows on the
 extracted core, the calibration rows on the model, and the logic and flow rows on the
 calibration logic, and `signoff run` ends `SIGNOFF PASS` on both configurations. The design is
-not finished. `signoff/pending` lists the parts that are not built yet, each from the review in
-`doc/design_review.rst`:
+not finished. `signoff/pending` lists the core at a 28 um column pitch with interleaved
+common-centroid capacitor pairs, ABBA loads and mirrored reset switches (E2, E3, E11 in
+`doc/design_review.rst`), which is not built yet, and the rows missed at a crossing corner
+(calibrate_settling at ff 1.32 V -20 C, the 20 MS/s reset-step stretch row at ss 85 C, and
+three of the model's project rows).
 
-- the core at a 28 um column pitch with interleaved common-centroid capacitor pairs, ABBA loads
-  and mirrored reset switches (E2, E3, E11);
-- the equalizer's release before amplify with a margin row, the same-sign overload pairs, the
-  power-down current of the clocks block, A1's gain and time constant over the supply at ss
-  cold with crossings at every extreme, and 20 MS/s decisions with a changing reset level
-  (E4, E5, E7, E9, E12, E14).
-
-The noise aim of 200 uV is not met at ff, 1.08 V, 85 C (210.8 uV against the limit of 250 uV).
+The noise aim of 200 uV is not met at fast (203.6 uV) and at ff, 1.08 V, 85 C (216.2 uV),
+against the limit of 250 uV.
