@@ -74,7 +74,11 @@ planted faults: DAC bits 0 and 3 swapped (dac_linearity_fine), the DAC's fine-ra
 210 units instead of 318 (model_fine_lsb, while model_agreement still holds), a calibration step
 that leaves out its 64th read (logic_bench), and one finger of A1's quad on the wrong gate in
 the layout script (LVS). The core is 53,356 um2 (531 by 100 um). Of the 27.4 minutes,
-sinzero.toml's rows took 1210 s and its three faults 359 s.
+sinzero.toml's rows took 1210 s and its three faults 359 s. A second clean-clone run, of commit
+ec7175e (the same design with these documents, plots and the crossing rows of
+`signoff/pending`), also ended `SIGNOFF PASS` on both configurations and exited 0, but took
+30.05 minutes (1803 s: rows 1335 s, faults 391 s), 3 s over the 30-minute budget. The CI time
+stands in `signoff/pending`.
 
 The settling figure at fast is C2's, and it is high because the bench takes the start of the
 step 1 ns into calibrate, when the gain stages' output reset has already removed most of it.
