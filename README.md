@@ -179,7 +179,8 @@ not finished. `signoff/pending` lists the core at a 28 um column pitch with inte
 common-centroid capacitor pairs, ABBA loads and mirrored reset switches (E2, E3, E11 in
 `doc/design_review.rst`), which is not built yet, and the rows missed at a crossing corner
 (calibrate_settling at ff 1.32 V -20 C, the 20 MS/s reset-step stretch row at ss 85 C, and
-three of the model's project rows).
+three of the model's project rows). The last clean-clone CI run took 1803 s, 3 s over the
+30-minute budget, which stands there as well.
 
 The noise aim of 200 uV is not met at fast (203.6 uV) and at ff, 1.08 V, 85 C (216.2 uV),
 against the limit of 250 uV.
