@@ -852,6 +852,11 @@ cal, and coarse codes with the fine ends that the range ratio needs), so the pla
 reruns 66 points instead of 130 at each corner. In a faults-only run each fault ran its
 corners one after another, and the DAC fault took 309 s there.
 
+The clean-clone CI run of commit 528cd78 took 1642 s (rows 1210 s, faults 359 s), and that of
+ec7175e, the same design with documents only, 1803 s (rows 1335 s, faults 391 s), 3 s over the
+30-minute budget. The spread between two runs of one design is larger than the margin, so the
+CI time stands in signoff/pending until the overload benches' runs are trimmed.
+
 Noise bench's gains from a fallback operating point
 ---------------------------------------------------
 

@@ -15,7 +15,7 @@ XC1N2 x2n a1n cap_cmim w=5.63u l=5.63u  ; 200 fF for kT/C in four units
 XC1N3 x2n a1n cap_cmim w=5.63u l=5.63u  ; 200 fF for kT/C in four units
 XC1N4 x2n a1n cap_cmim w=5.63u l=5.63u  ; 200 fF for kT/C in four units
 * A1's calibrate bandwidth sets the noise that C1 stores. This capacitor narrows it to a time
-* constant near 6.3 ns at slow and 7.5 ns at ss, 1.32 V, 85 C on the extracted core, inside the
+* constant near 6.5 ns at slow and 7.6 ns at ss, 1.32 V, 85 C on the extracted core, inside the
 * 8 ns that calibrate settling allows.
 XCA a1p a1n cap_cmim w=5.5u l=5.5u  ; 46 fF across the outputs
 XS2 vdda vss x2p x2n vcm s sb e eb reset_switch

@@ -8,8 +8,8 @@ XM2 outp inn tail vss sg13_lv_nmos w=6u l=0.5u ng=2  ; gm1 about 230 uS at 13.5 
 XM3 tail vbn vss vss sg13_lv_nmos w=1u l=1u m=25  ; 25 vbn units, about 27 uA at the tail drain
 
 * LOADS
-XM4 outn outn vdda vdda sg13_lv_pmos w=5u l=1u  ; gm about gm1/3.5 at 6.3 uA, output 0.51 V at slow
-XM5 outp outp vdda vdda sg13_lv_pmos w=5u l=1u  ; gm about gm1/3.5 at 6.3 uA, output 0.51 V at slow
+XM4 outn outn vdda vdda sg13_lv_pmos w=5u l=1u  ; 6.3 uA at tt, A1 gains 2.96 at slow and 2.76 at fast, output 0.51 V at slow
+XM5 outp outp vdda vdda sg13_lv_pmos w=5u l=1u  ; 6.3 uA at tt, A1 gains 2.96 at slow and 2.76 at fast, output 0.51 V at slow
 
 * BLEED REFERENCE
 * The bleeds are degenerated to cut their noise, so they take their gate from a local degenerated
