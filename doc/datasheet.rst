@@ -214,6 +214,8 @@ The calibration rows come from the real-number model with parameters from block 
 same corner, and the logic and flow rows from the calibration logic. Noise figures are an
 estimate from .noise, because ngspice has no periodic noise analysis. Corners are tt (1.2 V,
 27 C), slow (ss, 1.08 V, -20 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives).
+The settling figures are read after a 20 mV overload (finding R5), so they do not describe a
+reset step with no overload before it.
 
 .. include:: results.rst
 
@@ -227,11 +229,16 @@ its chain gain with the bias block and buffer as load is at least 50 at every co
 Threshold and DAC
 -----------------
 
-The threshold is (code - 16) fine LSB, 0.121 to 0.130 mV, or four times that with range high.
-Every code's trip point was read through A1 in the amplify state, the fine codes by the
-``dac_fine`` bench and the coarse codes by ``dac_coarse``. The worst code error is 0.03 LSB in
-fine range and 0.22 LSB in coarse range, the coarse to fine ratio 3.92 to 4.01, and cal lowers
-the threshold by 0.498 to 0.500 LSB.
+At nominal matching the threshold is (code - 16) fine LSB, 0.121 to 0.130 mV, or four times
+that with range high. Mismatch in the DAC changes the LSB from column to column, so a column's
+threshold at mid code can lie outside 1.5 to 2.5 mV. The start-up calibration removes offset
+and does not correct this. Every code's trip point was read through A1 in the amplify state,
+the fine codes by the ``dac_fine`` bench and the coarse codes by ``dac_coarse``. At nominal
+matching the worst code error is 0.03 LSB in fine range and 0.22 LSB in coarse range, the
+coarse to fine ratio 3.92 to 4.01, and cal lowers the threshold by 0.498 to 0.500 LSB. A
+``signoff sim`` run of ``dac_fine`` at tt with 8 fixed-seed mismatch samples (schematic, commit
+74b859e) read 1.26 to 2.54 mV from code 16 to code 32, and a worst fine code error of 0.13 to
+1.03 LSB.
 
 .. image:: threshold_codes.png
    :alt: Threshold against DAC code

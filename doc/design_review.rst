@@ -212,7 +212,7 @@ drawn core.
        from it.
      - CI run time and cost per cycle in the README.
 
-Later runs of the drawn core found one more fault, P1. It is listed here with the same columns.
+Later runs found two more faults, P1 and P2. They are listed here with the same columns.
 
 .. list-table::
    :header-rows: 1
@@ -238,6 +238,12 @@ Later runs of the drawn core found one more fault, P1. It is listed here with th
        on the old layout, which the row would have failed at all three), and at ff 1.32 V
        -20 C by ``make crossings``. ``core_gain``
        bench (row chain_gain in core.toml).
+   * - P2
+     - The datasheet gave the fine LSB and the settling figures without their conditions:
+       nominal matching, and a 20 mV overload before calibrate.
+     - low
+     - Both conditions are stated beside the figures.
+     - Documents only, no bench.
 
 The review of the drawn core, the model and the logic, and of the plan for sign-off and the
 column pitch, found E1 to E14. The rows below are the ones that are now mended. E2, E3 and E11

@@ -54,8 +54,8 @@ corner.
 | Wrong decisions after 20 mV overloads (overload) | 0 | 0 | 0 | 0 |
 | The same with the same-sign pairs, at 10 and 20 MS/s (overload, overload20) | 0 | 0, 0 | 0, 0 | 0, 0 |
 | Residual input offset sigma, 30 samples (offset) | 0.4 mV | 0.056 mV | 0.032 mV | 0.103 mV |
-| Worst stored pair error 40 ns into calibrate (settling) | 2 % | 0.48 % | 0.33 % | 1.79 % |
-| Fine threshold at mid code, pixel reset -20, 0, +20 mV (threshold) | 1.5 to 2.5 mV | 1.98 to 2.05 | 2.11 to 2.17 | 1.92 to 1.95 |
+| Worst stored pair error 40 ns into calibrate after a 20 mV overload (settling) | 2 % | 0.48 % | 0.33 % | 1.79 % |
+| Fine threshold at mid code, nominal matching, pixel reset -20, 0, +20 mV (threshold) | 1.5 to 2.5 mV | 1.98 to 2.05 | 2.11 to 2.17 | 1.92 to 1.95 |
 | Input noise, estimate from .noise (noise) | 250 uV | 173 uV | 158 uV | 204 uV |
 | Supply current at 10 MS/s (supply) | 170 uA | 139.9 uA | | |
 | Supply current while pd is high (wake_pd) | 10 uA | 5.62 uA | 5.49 uA | 6.74 uA |
